@@ -1,0 +1,21 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ptat chopamp startup bias rcfilt buffer clkgen lvlshift
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+martemp output ripple: settled output into the sampling load, recorded for the ripple measurement
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include ../spice/cells.spice
+.include ../spice/martemp.spice
+.include adc_load.spice
+
+.param vdd=3.3 vddd=1.2 speed=1
+.param tstop={speed ? 100u : 600u}
+.csparam tstop={tstop}
+.include tran_fixture.spice
+
+.control
+save v(vout)
+tran 10n $&tstop
+let tfrom = tstop - 30 * tchop
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(vout)
+echo "$&tfrom" > ripple_start.txt
+echo "$&tchop" > chop_period.txt
+.endc
+.end

@@ -1,0 +1,35 @@
+martemp start-up from zero state: supplies and EN ramp together, fast and slow
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include ../spice/cells.spice
+.include ../spice/martemp.spice
+.include adc_load.spice
+
+.param vdd=3.3 vddd=1.2 speed=1
+.param tsettle={speed ? 80u : 500u}
+.csparam tsettle={tsettle}
+.include tran_fixture.spice
+
+* EN rises with the supplies
+.param tramp=1u
+.param ten=1n
+.param tedge={tramp}
+
+.control
+save v(vout)
+let tk = $temp + 273.15
+foreach ramp 1u 100u
+  alterparam tramp = $ramp
+  reset
+  let tstop = $ramp + tsettle
+  tran 10n $&tstop uic
+  let tfrom = tstop - 8 * tchop
+  meas tran vout_avg avg v(vout) from=$&tfrom to=$&tstop
+  let vout_ratio = vout_avg / (5m * tk)
+  print vout_ratio
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+martemp wake-up: EN rises at 5 us, output recorded for the settling measurement
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include ../spice/cells.spice
+.include ../spice/martemp.spice
+.include adc_load.spice
+
+.param vdd=3.3 vddd=1.2 speed=1
+.param tstop={speed ? 100u : 600u}
+.csparam tstop={tstop}
+.include tran_fixture.spice
+
+.control
+save v(vout)
+tran 10n $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(vout)
+echo "$&tchop" > chop_period.txt
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of the plan followed with
+the first circuit. Each finding below was worked as a concrete case against the specification's limits.
+The table gives the case, its severity, the fix taken in the circuit or the benches, and the run that
+covers it. Runs named ``signoff sim BENCH`` are single benches at one corner; ``signoff run`` is the
+whole configuration ``signoff/martemp.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - With INP on VA and INN on VB a rise of the core current lowers INP - INN, so the loop has
+       positive feedback at DC.
+     - Blocks every row
+     - INP senses VB (the R1 side) and INN senses VA through the matching resistor. The pair
+       transistor fed from INP drives the output node of the first stage in both phases.
+     - loopstab prints ``dc_sign`` beside ``pm_deg``; the planted fault
+       ``tests/faults/swapped_amp_inputs.patch`` must fail ``loop_pm``; function
+   * - DR2
+     - P1 and P2 windows that differ by 10 ns with an 8 mV frozen offset leave 80 uV of residual
+       offset at 1 MHz.
+     - Blocks chop_offset
+     - Both non-overlap delays come from one delay cell of two identical stages in clkgen, and a
+       divide-by-two ahead of it makes each phase exactly half a chopper period (see 2-1).
+     - chopofs prints ``window_ns`` with the residual offset, through the real lvlshift and clkgen
+   * - DR3
+     - Q2 leakage at 105 C, the rppd/rsil bow and the resistor corners move the error by up to
+       6 K when the trim share is tuned on the first array.
+     - Blocks slope and temp_error
+     - The rppd share of R2 is set for the K1 = 1 array at tt (5.5 % of R2) and must be tuned again
+       on the final array with leakage in place. terr runs at -40, 27, 85 and 105 C.
+     - slope and terr at every corner
+   * - DR4
+     - The ripple estimate left out the triangle shape, and rhigh and cmim move the low-power filter
+       corner to 20 kHz at ff_hot.
+     - Degrades ripple margin
+     - Low-power corner 9.3 kHz at tt and 15.5 kHz at ff_hot; frozen offset reported beside the
+       residual.
+     - ripple on 10 mismatch samples at every corner, both speeds
+   * - DR5
+     - VB sees 180 kohm and VA 4.3 kohm, so charge from the input chopper settles unequally.
+     - Degrades chop_offset
+     - rsil matching resistor RM of 12.9 mm (about 173 kohm at 27 C) in the VA path, in the ptat cell.
+     - chopofs, which measures the offset inside the real core
+   * - DR6
+     - Chopped transients for temp_error would take most of an hour of CI.
+     - Blocks CI time
+     - terr, slope and psr are dc with the chopper held in each phase and the two solutions averaged.
+     - CI time in the README
+   * - DR7
+     - The Miller capacitor holds about 3 V in power-down against 1.2 V in operation, which costs a
+       slow slew at the low-power tail current.
+     - Blocks wake_lp
+     - Power-down pulls PG, the second-stage input and the first-stage diode node to VDD and opens
+       the second stage's source, so the capacitor starts near 0 V. The start-up kick then pulls PG
+       down through the second stage.
+     - wake at every corner, low power
+   * - DR8
+     - With VDD up and VDDD absent the level-shifter latches tip at random.
+     - Degrades power-down
+     - Each lvlshift has a VDD-domain detector with VDDD at its gate that forces OUT low while VDDD is
+       absent.
+     - idd and hbtv print ``idd_novddd_ua`` in the VDD-first state
+   * - DR9
+     - READY could rise while VDD is absent.
+     - Degrades READY
+     - Not built yet: ctrl comes with the control logic. Listed in ``signoff/pending``.
+     - pending
+   * - DR10
+     - ``.noise`` sees the chopper frozen, so the amplifier's flicker noise appears times G.
+     - Degrades the noise row
+     - Input pair and first-stage load of 300 um2 each. The switched gate capacitance of the large
+       pair then disturbs VB, which was fixed with 10 pF reservoir capacitors on both inputs
+       (``doc/notes/chopper-input-charge.rst``).
+     - noise (estimate)
+   * - DR11
+     - 0.5 C is 0.13 % of 1.89 V, so start-up and slew must leave the 40 us fast wake-up row room.
+     - Degrades wake_fast margin
+     - Fast loop crossover about 42 kHz, filter about 96 kHz.
+     - wake at every corner, fast
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 2-1
+     - Chopper phases that copy the duty cycle of CLK make the windows differ by 20 ns at 49/51 %,
+       which gives 80 uV of residual offset at 4 mV frozen offset.
+     - Blocks chop_offset
+     - clkgen divides CLKH by two, so CLK runs at 2 MHz (fast) or 250 kHz (low power) and each
+       phase lasts one CLK period whatever its duty cycle.
+     - chopofs runs with a 45 % CLK duty cycle and prints ``window_ns``
+   * - 2-2
+     - terr averages two dc solutions, so the chopped residual of up to 60 uV (0.16 K) is not in the
+       figure that is held to 5.0 C.
+     - Degrades temp_error
+     - Still open: see ``signoff/pending``.
+     - pending
