@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ptat chopamp startup bias rcfilt buffer clkgen lvlshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all netlists run test clean
 
 all: netlists
 
@@ -13,6 +13,10 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# the sensor at the typical corner in both speeds: VOUT and its temperature error
+run: netlists
+	signoff sim signoff/martemp.toml function --corner tt
 
 test:
 	python3 -m pytest -q tests

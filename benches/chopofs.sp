@@ -24,16 +24,19 @@ martemp loop amplifier offset: mean of VB - VAM over whole chopper periods, chop
 .param nclk={floor(tfreeze/tclk)}
 
 .control
-save v(xdut.xcore.xanalog.vb) v(xdut.xcore.xanalog.vam) v(xdut.xcore.xclk.p1) v(xdut.xcore.xclk.p2)
+save v(xdut.xcore.xanalog.vb) v(xdut.xcore.xanalog.vam) v(xdut.xcore.p1) v(xdut.xcore.p2)
 tran 5n $&tstop
 let offset = v(xdut.xcore.xanalog.vb) - v(xdut.xcore.xanalog.vam)
 let tchopped = tsettle + 20 * tchop
 meas tran chopped avg offset from=$&tsettle to=$&tchopped
 let tfrozen = tstop - 4 * tchop
 meas tran frozen avg offset from=$&tfrozen to=$&tstop
-meas tran p1_avg avg v(xdut.xcore.xclk.p1) from=$&tsettle to=$&tchopped
-meas tran p2_avg avg v(xdut.xcore.xclk.p2) from=$&tsettle to=$&tchopped
-let window_ns = (p1_avg - p2_avg) / supply * tchop * 1e9
+let half = supply / 2
+meas tran p1_rise when v(xdut.xcore.p1) = $&half rise=1 td=$&tsettle
+meas tran p1_fall when v(xdut.xcore.p1) = $&half fall=1 td=$&p1_rise
+meas tran p2_rise when v(xdut.xcore.p2) = $&half rise=1 td=$&tsettle
+meas tran p2_fall when v(xdut.xcore.p2) = $&half fall=1 td=$&p2_rise
+let window_ns = ((p1_fall - p1_rise) - (p2_fall - p2_rise)) * 1e9
 let offset_uv = chopped * 1e6
 let frozen_mv = frozen * 1e3
 print offset_uv frozen_mv window_ns

@@ -19,6 +19,9 @@ martemp bipolar junctions: vdd first with vddd absent, vddd, EN, SPEED down and 
 .param tfast=80u
 .param toff=100u
 
+* vddd rising under a held input stops the looser time-step control
+.options reltol=1e-4 trtol=7
+
 .control
 save v(xdut.xcore.xanalog.xptat.va) v(xdut.xcore.xanalog.xptat.q2) i(vdd)
 tran 10n 130u

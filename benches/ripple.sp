@@ -9,7 +9,7 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-.param tstop={speed ? 100u : 600u}
+.param tstop={speed ? 100u : 400u}
 .csparam tstop={tstop}
 .include tran_fixture.spice
 

@@ -18,6 +18,9 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .param ten=1n
 .param tedge={tramp}
 
+* supply ramps from zero state stop the looser time-step control in the level-shifter latches
+.options reltol=1e-4 trtol=7
+
 .control
 save v(vout)
 let tk = $temp + 273.15

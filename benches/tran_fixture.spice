@@ -2,7 +2,7 @@
 * the chip clock runs at twice the chopper frequency, clkgen divides it by two
 
 * looser time-step control: the clock edges set the run time, and the figures are in mV
-.options reltol=1e-3 trtol=40
+.options reltol=1e-3 trtol=40 itl4=100
 .param tclk={speed ? 500n : 4u}
 .param duty=0.5
 .param nclk=1e9

@@ -63,8 +63,8 @@ First review
        slow slew at the low-power tail current.
      - Blocks wake_lp
      - Power-down pulls PG, the second-stage input and the first-stage diode node to VDD and opens
-       the second stage's source, so the capacitor starts near 0 V. The start-up kick then pulls PG
-       down through the second stage.
+       the sources of the second stage and of the first-stage load, so the capacitor starts near 0 V
+       instead of 3 V and no current flows.
      - wake at every corner, low power
    * - DR8
      - With VDD up and VDDD absent the level-shifter latches tip at random.

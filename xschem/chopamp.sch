@@ -119,56 +119,62 @@ T {output chopper} 1940 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=ML1 w=10u l=30u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 2320 470 0 1 {name=l65 lab=ND}
 C {lab_pin.sym} 2280 500 0 0 {name=l66 lab=ND}
-C {lab_pin.sym} 2320 530 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2320 530 0 1 {name=l67 lab=SL}
 C {lab_pin.sym} 2320 500 0 1 {name=l68 lab=VSS}
 T {300 um2 load} 2340 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=ML2 w=10u l=30u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 320 670 0 1 {name=l69 lab=NO}
 C {lab_pin.sym} 280 700 0 0 {name=l70 lab=ND}
-C {lab_pin.sym} 320 730 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 320 730 0 1 {name=l71 lab=SL}
 C {lab_pin.sym} 320 700 0 1 {name=l72 lab=VSS}
 T {300 um2 load} 340 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=M5 w=4u l=3u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 720 670 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 680 700 0 0 {name=l74 lab=NO}
-C {lab_pin.sym} 720 730 0 1 {name=l75 lab=S5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MLEN w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 720 670 0 1 {name=l73 lab=SL}
+C {lab_pin.sym} 680 700 0 0 {name=l74 lab=ENH}
+C {lab_pin.sym} 720 730 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 720 700 0 1 {name=l76 lab=VSS}
-T {same current density as the load, 6 uA} 740 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=M5EN w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1120 670 0 1 {name=l77 lab=S5}
-C {lab_pin.sym} 1080 700 0 0 {name=l78 lab=ENH}
-C {lab_pin.sym} 1120 730 0 1 {name=l79 lab=VSS}
+T {opens the load in power-down, shared so it adds no mismatch} 740 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=M5 w=4u l=3u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1120 670 0 1 {name=l77 lab=OUT}
+C {lab_pin.sym} 1080 700 0 0 {name=l78 lab=NO}
+C {lab_pin.sym} 1120 730 0 1 {name=l79 lab=S5}
 C {lab_pin.sym} 1120 700 0 1 {name=l80 lab=VSS}
-T {opens the second stage in power-down} 1140 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=M6 w=2u l=4u m=8 model=sg13_hv_pmos spiceprefix=X ng=1}
-C {lab_pin.sym} 1520 730 0 1 {name=l81 lab=OUT}
-C {lab_pin.sym} 1480 700 0 0 {name=l82 lab=PB}
-C {lab_pin.sym} 1520 670 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1520 700 0 1 {name=l84 lab=VDD}
-T {second-stage load, 6 uA fast} 1540 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1900 700 0 0 {name=RZ w=0.5u l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 670 0 1 {name=l85 lab=OUT}
-C {lab_pin.sym} 1900 730 0 0 {name=l86 lab=CZ}
-T {25 kohm nulling resistor} 1940 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 700 0 0 {name=CC model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 670 0 1 {name=l87 lab=CZ}
-C {lab_pin.sym} 2300 730 0 0 {name=l88 lab=NO}
-T {7 pF, loop crossover near 80 kHz fast} 2340 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPO w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 930 0 1 {name=l89 lab=OUT}
-C {lab_pin.sym} 280 900 0 0 {name=l90 lab=ENH}
-C {lab_pin.sym} 320 870 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 320 900 0 1 {name=l92 lab=VDD}
-T {power-down, PG to VDD} 340 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 900 0 0 {name=MPNO w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 720 930 0 1 {name=l93 lab=NO}
+T {same current density as the load, 6 uA} 1140 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=M5EN w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1520 670 0 1 {name=l81 lab=S5}
+C {lab_pin.sym} 1480 700 0 0 {name=l82 lab=ENH}
+C {lab_pin.sym} 1520 730 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1520 700 0 1 {name=l84 lab=VSS}
+T {opens the second stage in power-down} 1540 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 700 0 0 {name=M6 w=2u l=4u m=8 model=sg13_hv_pmos spiceprefix=X ng=1}
+C {lab_pin.sym} 1920 730 0 1 {name=l85 lab=OUT}
+C {lab_pin.sym} 1880 700 0 0 {name=l86 lab=PB}
+C {lab_pin.sym} 1920 670 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 1920 700 0 1 {name=l88 lab=VDD}
+T {second-stage load, 6 uA fast} 1940 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2300 700 0 0 {name=RZ w=0.5u l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 670 0 1 {name=l89 lab=OUT}
+C {lab_pin.sym} 2300 730 0 0 {name=l90 lab=CZ}
+T {25 kohm nulling resistor} 2340 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CC model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 870 0 1 {name=l91 lab=CZ}
+C {lab_pin.sym} 300 930 0 0 {name=l92 lab=NO}
+T {7 pF, loop crossover near 80 kHz fast} 340 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 900 0 0 {name=MPO w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 720 930 0 1 {name=l93 lab=OUT}
 C {lab_pin.sym} 680 900 0 0 {name=l94 lab=ENH}
 C {lab_pin.sym} 720 870 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 720 900 0 1 {name=l96 lab=VDD}
-T {power-down preset of the Miller cap} 740 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 900 0 0 {name=MPND w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1120 930 0 1 {name=l97 lab=ND}
+T {power-down, PG to VDD} 740 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 900 0 0 {name=MPNO w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1120 930 0 1 {name=l97 lab=NO}
 C {lab_pin.sym} 1080 900 0 0 {name=l98 lab=ENH}
 C {lab_pin.sym} 1120 870 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1120 900 0 1 {name=l100 lab=VDD}
-T {power-down preset} 1140 940 0 0 0.15 0.15 {}
+T {power-down preset of the Miller cap, turns the second stage on at wake-up} 1140 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MPND w=1u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1520 930 0 1 {name=l101 lab=ND}
+C {lab_pin.sym} 1480 900 0 0 {name=l102 lab=ENH}
+C {lab_pin.sym} 1520 870 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 1520 900 0 1 {name=l104 lab=VDD}
+T {holds the pair's drains high so NO cannot leak through it} 1540 940 0 0 0.15 0.15 {}

@@ -368,13 +368,13 @@ C {lab_pin.sym} 1820 2080 0 1 {name=l232 lab=VSS}
 T {drives 0.2 pf} 1760 2135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1900 0 0 {name=MQ1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1870 0 1 {name=lq1 lab=VDD}
-C {lab_pin.sym} 2180 1900 0 0 {name=lq2 lab=phase_buffered}
+C {lab_pin.sym} 2180 1900 0 0 {name=lq2 lab=late}
 C {lab_pin.sym} 2220 1930 0 1 {name=lq3 lab=QB}
 C {lab_pin.sym} 2220 1900 0 1 {name=lq4 lab=VDD}
-T {output chopper phase, no dead time} 2260 1890 0 0 0.2 0.2 {}
+T {output chopper phase, switches as the new input phase starts} 2260 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2100 0 0 {name=MQ2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 2070 0 1 {name=lq5 lab=QB}
-C {lab_pin.sym} 2180 2100 0 0 {name=lq6 lab=phase_buffered}
+C {lab_pin.sym} 2180 2100 0 0 {name=lq6 lab=late}
 C {lab_pin.sym} 2220 2130 0 1 {name=lq7 lab=VSS}
 C {lab_pin.sym} 2220 2100 0 1 {name=lq8 lab=VSS}
 T {drives 0.2 pf} 2260 2090 0 0 0.2 0.2 {}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 2620 1870 0 1 {name=lq9 lab=VDD}
 C {lab_pin.sym} 2580 1900 0 0 {name=lq10 lab=QB}
 C {lab_pin.sym} 2620 1930 0 1 {name=lq11 lab=Q}
 C {lab_pin.sym} 2620 1900 0 1 {name=lq12 lab=VDD}
-T {q switches with the falling phase} 2660 1890 0 0 0.2 0.2 {}
+T {drives 0.2 pf} 2660 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2100 0 0 {name=MQ4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 2070 0 1 {name=lq13 lab=Q}
 C {lab_pin.sym} 2580 2100 0 0 {name=lq14 lab=QB}

@@ -60,13 +60,13 @@ C {lab_pin.sym} 680 300 0 0 {name=l30 lab=PCAS}
 C {lab_pin.sym} 720 270 0 1 {name=l31 lab=i}
 C {lab_pin.sym} 720 300 0 1 {name=l32 lab=VDD}
 T {cascode} 740 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1100 300 0 0 {name=Q1[1:1] model=npn13G2 Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft" spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1100 300 0 0 {name=Q1[1:1] model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l33 lab=VA}
 C {lab_pin.sym} 1080 300 0 0 {name=l34 lab=VA}
 C {lab_pin.sym} 1120 330 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1120 300 0 1 {name=l36 lab=VSS}
-T {K1 = 1, tile centre, self-heating off (see notes)} 1140 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1500 300 0 0 {name=Q2[8:1] model=npn13G2 Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft" spiceprefix=X}
+T {K1 = 1, tile centre} 1140 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1500 300 0 0 {name=Q2[8:1] model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l37 lab=q2}
 C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=q2}
 C {lab_pin.sym} 1520 330 0 1 {name=l39 lab=VSS}
