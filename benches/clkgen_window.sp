@@ -33,7 +33,7 @@ vspeed speed_source 0 {speed*vddd}
 rspeed speed_source SPEED 1k
 
 x1 VDD VDDD 0 CLK CLKH CLKHB lvlshift
-x2 VDD 0 CLKH ENH P1 P1B P2 P2B clkgen
+x2 VDD 0 CLKH ENH P1 P1B P2 P2B Q QB clkgen
 x3 VDD VDDD 0 EN ENH ENHB lvlshift
 x4 VDD VDDD 0 SPEED FASTH FASTHB lvlshift
 
@@ -42,6 +42,8 @@ cp1 P1 0 0.2p
 cp1b P1B 0 0.2p
 cp2 P2 0 0.2p
 cp2b P2B 0 0.2p
+cq Q 0 0.1p
+cqb QB 0 0.1p
 cenable ENH 0 0.2p
 cspeed FASTH 0 0.1p
 

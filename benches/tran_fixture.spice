@@ -6,6 +6,7 @@
 .param tclk={speed ? 500n : 4u}
 .param duty=0.5
 .param nclk=1e9
+.param tclk0=100n
 .param tchop={2*tclk}
 .param tramp=0
 .param tvddd=0
@@ -20,9 +21,10 @@
 * tramp > 0 ramps vdd and vddd from zero; tvddd > 0 holds vddd at zero until then
 vdd VDD 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
 vddd VDDD 0 pwl(0 {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n)} {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n) + max(tramp, 1u)} {vddd})
-ven en_source 0 pwl(0 0 {ten} 0 {ten + tedge} {vddd} {toff} {vddd} {toff + 2n} 0)
+* ten = 0 holds EN high from the start: the run then begins at the sensor's settled operating point
+ven en_source 0 pwl(0 {ten > 0 ? 0 : vddd} {max(ten, 1n)} {ten > 0 ? 0 : vddd} {max(ten, 1n) + tedge} {vddd} {toff} {vddd} {toff + 2n} 0)
 vspeed speed_source 0 pwl(0 {speed*vddd} {tslow} {speed*vddd} {tslow + 2n} 0 {tfast} 0 {tfast + 2n} {vddd})
-vclk clk_source 0 pulse(0 {vddd} 100n 2n 2n {duty*tclk-2n} {tclk} {nclk})
+vclk clk_source 0 pulse(0 {vddd} {tclk0} 2n 2n {duty*tclk-2n} {tclk} {nclk})
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k

@@ -80,9 +80,10 @@ First review
    * - DR10
      - ``.noise`` sees the chopper frozen, so the amplifier's flicker noise appears times G.
      - Degrades the noise row
-     - Input pair and first-stage load of 300 um2 each. The switched gate capacitance of the large
-       pair then disturbs VB, which was fixed with 10 pF reservoir capacitors on both inputs
-       (``doc/notes/chopper-input-charge.rst``).
+     - Input pair and first-stage load of 300 um2 each, both inside the choppers (design note "Load
+       mirror outside the output chopper"). The switched gate capacitance of the large pair then
+       disturbed VB, which was fixed with 10 pF reservoir capacitors on both inputs (design note
+       "Chopper input charge on VB").
      - noise (estimate)
    * - DR11
      - 0.5 C is 0.13 % of 1.89 V, so start-up and slew must leave the 40 us fast wake-up row room.
@@ -108,7 +109,8 @@ Second review
      - Blocks chop_offset
      - clkgen divides CLKH by two, so CLK runs at 2 MHz (fast) or 250 kHz (low power) and each
        phase lasts one CLK period whatever its duty cycle.
-     - chopofs runs with a 45 % CLK duty cycle and prints ``window_ns``
+     - chopofs runs with a 45 % CLK duty cycle and prints ``window_ns``: 0.05 to 0.48 ns on the 28
+       tt samples that ran (``signoff sim`` chopofs, schematic), against the 2 ns of DR2
    * - 2-2
      - terr averages two dc solutions, so the chopped residual of up to 60 uV (0.16 K) is not in the
        figure that is held to 5.0 C.

@@ -97,7 +97,7 @@ C {lab_pin.sym} 720 470 0 1 {name=l49 lab=D1}
 C {lab_pin.sym} 680 500 0 0 {name=l50 lab=Q}
 C {lab_pin.sym} 720 530 0 1 {name=l51 lab=NO}
 C {lab_pin.sym} 720 500 0 1 {name=l52 lab=VSS}
-T {output chopper, no dead time so the drains never float} 740 540 0 0 0.15 0.15 {}
+T {output chopper: Q makes D2 the diode side and D1 the output; no dead time, so the drains never float} 740 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=SO2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1120 470 0 1 {name=l53 lab=D2}
 C {lab_pin.sym} 1080 500 0 0 {name=l54 lab=Q}
@@ -117,17 +117,17 @@ C {lab_pin.sym} 1920 530 0 1 {name=l63 lab=ND}
 C {lab_pin.sym} 1920 500 0 1 {name=l64 lab=VSS}
 T {output chopper} 1940 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=ML1 w=10u l=30u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2320 470 0 1 {name=l65 lab=ND}
+C {lab_pin.sym} 2320 470 0 1 {name=l65 lab=D1}
 C {lab_pin.sym} 2280 500 0 0 {name=l66 lab=ND}
 C {lab_pin.sym} 2320 530 0 1 {name=l67 lab=SL}
 C {lab_pin.sym} 2320 500 0 1 {name=l68 lab=VSS}
-T {300 um2 load} 2340 540 0 0 0.15 0.15 {}
+T {300 um2 load on D1; the output chopper swaps which load is the diode, so load mismatch is chopped too} 2340 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=ML2 w=10u l=30u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 670 0 1 {name=l69 lab=NO}
+C {lab_pin.sym} 320 670 0 1 {name=l69 lab=D2}
 C {lab_pin.sym} 280 700 0 0 {name=l70 lab=ND}
 C {lab_pin.sym} 320 730 0 1 {name=l71 lab=SL}
 C {lab_pin.sym} 320 700 0 1 {name=l72 lab=VSS}
-T {300 um2 load} 340 740 0 0 0.15 0.15 {}
+T {300 um2 load on D2} 340 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MLEN w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 720 670 0 1 {name=l73 lab=SL}
 C {lab_pin.sym} 680 700 0 0 {name=l74 lab=ENH}

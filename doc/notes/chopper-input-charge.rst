@@ -20,8 +20,8 @@ Two effects, both from the dead time between P1 and P2.
 
 Fix
 ---
-* The output chopper runs on Q and QB, the divider outputs, which switch at the start of the input
-  dead time and never leave the drains open.
+* The output chopper runs on Q and QB, taken from the divider through the delay cell, which switch
+  as the new input phase starts and never leave the drains open.
 * A 10 pF cap_cmim reservoir sits on each amplifier input inside chopamp, so the swapped gate charge
   is shared with a capacitor ten times larger instead of being drawn through 180 kohm.
 

@@ -32,23 +32,38 @@ both speeds. The control logic, the drawn core and the model come later.
 ## Results
 
 Every figure is from the schematic (leaf cells netlisted by xschem, simulated in ngspice through
-`signoff`) with kit resistors and capacitors and estimated wire loads. The run that made each figure
-is named in the last column; `sim BENCH` is `signoff sim signoff/martemp.toml BENCH --corner tt`,
-and CI is the whole `signoff run signoff/martemp.toml` in `.ci/run`.
+`signoff`) with kit resistors and capacitors and estimated wire loads. Unless the last column names
+another run, the figure comes from the whole `signoff run signoff/martemp.toml` of 2026-12-25 on
+the sources of this release (what CI runs); "worst" is the worst over the three corners tt, ss_cold
+and ff_hot. `sim BENCH` is `signoff sim signoff/martemp.toml BENCH --corner tt`.
 
 | row | limit | figure (schematic) | run |
 |---|---|---|---|
-| function_tt, fast / low power | within 5.0 C | -0.68 C / -0.36 C | sim function |
-| slope, fast / low power, tt | 4.975-5.025 mV/K | 5.0011 / 5.0019 mV/K | sim slope |
-| supply_shift, tt | within 0.25 C | 0.004 C / 0.002 C | sim psr |
-| wake_fast / wake_lp, tt | 40 us / 400 us | 24.3 us / 109.8 us | sim wake |
-| idd_fast / idd_lp | 130 uA / 30 uA | 74.2 uA / 23.1 uA | sim idd |
-| loop_pm, fast / low power, tt | 45 deg | 70.5 deg / 76.4 deg | sim loopstab |
-| buffer_pm, fast / low power, tt | 45 deg | 90.3 deg / 68.9 deg | sim bufstab |
-| noise (stretch, estimate), tt | 0.02 C rms | 0.039 C rms | sim noise |
+| function_tt, fast / low power | within 5.0 C | -0.45 C / -0.44 C | signoff run |
+| function_corners | within 5.0 C | tt -0.45 / -0.44 C, ss_cold -0.53 / -0.28 C; ff_hot stopped in the simulator | signoff run; pending |
+| slope, worst | 4.975-5.025 mV/K | 4.9994 to 5.0047 mV/K | signoff run |
+| temp_error, worst | within 5.0 C | 30.45 C (ff_hot, 105 C): K1 = 1 in this first cut | signoff run; pending |
+| chop_offset, tt, fast / low power | within 60 uV | -260 / -151 uV mean, 392 / 201 uV with 3 sigma, on the runs that ended | signoff run; pending |
+| frozen_offset (reported), tt, fast / low power | DR4: 4 mV | 2.07 / 1.57 mV, \|mean\| + 3 sigma, on the runs that ended | signoff run |
+| ripple, worst | 2.5 mV | 1.22 mV (ff_hot, low power), on the runs that ended | signoff run; pending |
+| wake_fast / wake_lp, tt | 40 us / 400 us | 31.7 us / 111.6 us; ff_hot stopped in the simulator | signoff run; pending |
+| idd_fast / idd_lp, tt | 130 uA / 30 uA | 72.5 uA / 22.9 uA | signoff run |
+| supply_shift, worst | within 0.25 C | 0.008 C | signoff run |
+| loop_pm, worst | 45 deg | 66.0 deg | signoff run |
+| buffer_pm, worst | 45 deg | 67.4 deg | signoff run |
+| hbt_junction, worst | 1.5 V | 0.861 V | signoff run |
+| startup, worst | 0.95-1.05 | 0.997 to 1.001 on the runs that ended | signoff run; pending |
+| noise (stretch, estimate), worst | 0.02 C rms | 0.047 C rms | signoff run |
+| chopper windows P1 - P2 at a 45 % CLK duty cycle | DR2: 2 ns | -0.05 to 0.49 ns | signoff run (chopofs) |
 
-The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
-which CI prints.
+Runs that stop with "timestep too small" in the kit's npn13G2 model give no figure: 38 of 120
+chopofs runs, 11 of 60 ripple runs and a few wake-up and start-up runs (the design note "Clocked
+transients stopping on the mismatch samples"). Every row that is not met or not measured is listed,
+with its best figure and reason, in `signoff/pending`, which CI prints; the verdict of the whole
+run is SIGNOFF OPEN, not SIGNOFF PASS.
+
+Run time: the whole signoff run took 52 minutes on 8 cores (378 core-minutes of ngspice); on a
+2-core machine it would take about three hours.
 
 ## Pins
 
@@ -112,4 +127,11 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 
 * The rppd trim share of R2 (26.5 um of rppd against 17.07 mm of rsil, 5.5 %) is set for the
   first-cut array of K1 = 1 at tt and must be tuned again on the final array.
-* CI wall time: see the last line of `.ci/run`'s output.
+* chopofs and ripple start at the sensor's operating point (EN high from the first instant) instead
+  of a simulated wake-up, so that they simulate as few clock edges as they can; wake, function,
+  startup and hbtv start from power-down or zero state.
+* `doc/` holds the project's design review (each case of both reviews, its fix and the run that
+  covers it) and a short note on each design failure met so far, with its cause and fix: "Load mirror outside the
+  output chopper", "Chopper input charge on VB", "Clocked transients stopping on the mismatch
+  samples", "Start-up relaxation without the Miller preset" and "Design failures in clkgen and
+  lvlshift".
