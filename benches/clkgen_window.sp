@@ -4,7 +4,6 @@ clkgen phase windows and dead time behind lvlshift
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.temp 27
 
 .param vdd=3.3 vddd=1.2 speed=1 duty=0.5
 .param clock_period={speed > 0.5 ? 500n : 4u}

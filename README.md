@@ -54,7 +54,8 @@ and ff_hot. `sim BENCH` is `signoff sim signoff/martemp.toml BENCH --corner tt`.
 | hbt_junction, worst | 1.5 V | 0.861 V | signoff run |
 | startup, worst | 0.95-1.05 | 0.997 to 1.001 on the runs that ended | signoff run; pending |
 | noise (stretch, estimate), worst | 0.02 C rms | 0.047 C rms | signoff run |
-| chopper windows P1 - P2 at a 45 % CLK duty cycle | DR2: 2 ns | -0.05 to 0.49 ns | signoff run (chopofs) |
+| chop_window (the project's own row): P1 - P2 windows, CLK at 45 % and 55 % duty | within 2 ns | 0.32 ns at tt | sim clkgen |
+| the same inside chopofs, CLK at 45 % duty, worst | within 2 ns | -0.05 to 0.49 ns | signoff run (chopofs) |
 
 Runs that stop with "timestep too small" in the kit's npn13G2 model give no figure: 38 of 120
 chopofs runs, 11 of 60 ripple runs and a few wake-up and start-up runs (the design note "Clocked
