@@ -54,17 +54,18 @@ and ff_hot. `sim BENCH` is `signoff sim signoff/martemp.toml BENCH --corner tt`.
 | hbt_junction, worst | 1.5 V | 0.861 V | signoff run |
 | startup, worst | 0.95-1.05 | 0.997 to 1.001 on the runs that ended | signoff run; pending |
 | noise (stretch, estimate), worst | 0.02 C rms | 0.047 C rms | signoff run |
-| chop_window (the project's own row): P1 - P2 windows, CLK at 45 % and 55 % duty | within 2 ns | 0.32 ns at tt | sim clkgen |
+| chop_window (the project's own row): P1 - P2 windows, CLK at 45 % and 55 % duty | within 2 ns | 0.32 to 0.36 ns; one ff_hot run stopped in the simulator | CI run; pending |
 | the same inside chopofs, CLK at 45 % duty, worst | within 2 ns | -0.05 to 0.49 ns | signoff run (chopofs) |
 
 Runs that stop with "timestep too small" in the kit's npn13G2 model give no figure: 38 of 120
 chopofs runs, 11 of 60 ripple runs and a few wake-up and start-up runs (the design note "Clocked
 transients stopping on the mismatch samples"). Every row that is not met or not measured is listed,
 with its best figure and reason, in `signoff/pending`, which CI prints; the verdict of the whole
-run is SIGNOFF OPEN, not SIGNOFF PASS.
+run is meant to be SIGNOFF OPEN, not SIGNOFF PASS.
 
-Run time: the whole signoff run took 52 minutes on 8 cores (378 core-minutes of ngspice); on a
-2-core machine it would take about three hours.
+Run time: `.ci/run` on a clean clone took 3351 s (56 minutes) on 8 cores, of which the signoff run
+took 3331 s; the signoff run before the chop_window row took 52 minutes (378 core-minutes of
+ngspice). On a 2-core machine it would take about three hours.
 
 ## Pins
 
