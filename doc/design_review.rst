@@ -110,8 +110,9 @@ Second review
      - clkgen divides CLKH by two, so CLK runs at 2 MHz (fast) or 250 kHz (low power) and each
        phase lasts one CLK period whatever its duty cycle.
      - Row chop_window of the project's configuration: lvlshift and clkgen with CLK at 45 % and 55 %
-       duty, held to the 2 ns of DR2 at every corner (0.32 ns at tt, ``signoff sim`` clkgen,
-       schematic). chopofs also runs at 45 % duty and prints ``window_ns``.
+       duty, held to the 2 ns of DR2 at every corner: 0.32 to 0.36 ns on the schematic in the CI
+       run, where one ff_hot run stopped in the simulator, so the row stands in
+       ``signoff/pending``. chopofs also runs at 45 % duty and prints ``window_ns``.
    * - 2-2
      - terr averages two dc solutions, so the chopped residual of up to 60 uV (0.16 K) is not in the
        figure that is held to 5.0 C.
