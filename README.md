@@ -61,11 +61,11 @@ Runs that stop with "timestep too small" in the kit's npn13G2 model give no figu
 chopofs runs, 11 of 60 ripple runs and a few wake-up and start-up runs (the design note "Clocked
 transients stopping on the mismatch samples"). Every row that is not met or not measured is listed,
 with its best figure and reason, in `signoff/pending`, which CI prints; the verdict of the whole
-run is meant to be SIGNOFF OPEN, not SIGNOFF PASS.
+run is SIGNOFF OPEN (CI on a clean clone, 2026-12-25), not SIGNOFF PASS.
 
-Run time: `.ci/run` on a clean clone took 3351 s (56 minutes) on 8 cores, of which the signoff run
-took 3331 s; the signoff run before the chop_window row took 52 minutes (378 core-minutes of
-ngspice). On a 2-core machine it would take about three hours.
+Run time: `.ci/run` on a clean clone took 3078 s (51 minutes) on 8 cores, of which the signoff run
+took 3054 s (an earlier clean-clone run took 3351 s). On a 2-core machine it would take about three
+hours.
 
 ## Pins
 
