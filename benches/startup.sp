@@ -9,7 +9,7 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-* the ratio is held to 5 %, far wider than the 0.5 C of the wake-up rows (24 us and 110 us at tt)
+* the ratio is held to 5 %, far wider than the 0.5 C of the wake-up rows (31.7 us and 111.6 us at tt)
 .param tsettle={speed ? 50u : 250u}
 .csparam tsettle={tsettle}
 .include tran_fixture.spice

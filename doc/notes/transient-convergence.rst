@@ -19,6 +19,9 @@ Runs made, all at tt on the schematic with ``signoff sim signoff/martemp.toml ch
   configuration: 38 of 120 chopofs runs and 11 of 60 ripple runs stopped, most of them at ff_hot,
   and so did the ff_hot runs of wake and function after the EN edge and the fast-mode startup run
   at tt on both supply ramps.
+* The first clean-clone CI run with the new row chop_window: 1 of its 12 runs of lvlshift and clkgen
+  alone (ff_hot, fast, 55 % duty) stopped at the CLK pin node 1.7 us in, so the same stop also
+  happens with no bipolar device in the deck; the row is listed in ``signoff/pending``.
 * The same fast sample 1 at three tolerance settings (run by hand on the deck that signoff wrote):
   reltol 1e-3 with trtol 7 stopped at the second clock edge (4.5006 us); reltol 1e-4 and 1e-5 ran.
 
