@@ -11,6 +11,9 @@ martemp supply shift: dc at 3.0 V and 3.6 V, chopper held in each phase and aver
 .param vdd=3.3 speed=1
 .include dc_fixture.spice
 
+* this deck has no .noise
+.options klu
+
 vdd VDD 0 {supply}
 vtrack TRACK 0 {supply}
 xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_analog
@@ -18,23 +21,14 @@ xadc VDD 0 VOUT TRACK adc_load
 
 .control
 set t = $temp
-foreach s 3.0 3.6
-  alterparam supply = $s
-  alterparam tg = $t
-  alterparam ph = 1
-  reset
-  set temp = $t
-  op
-  let v1 = v(vout)
-  set v1 = "$&v1"
-  alterparam ph = 0
-  reset
-  set temp = $t
-  op
-  let vavg = (v(vout) + $v1) / 2
-  set vout_$s = "$&vavg"
-end
-let shift_c = ($vout_3.6 - $vout_3.0) / 5m
+alterparam tg = $t
+reset
+set temp = $t
+
+* both phases at 3.0 V, then both at 3.6 V, each continued from the last solution
+save v(vout)
+dc vph 1 0 -1 vdd 3.0 3.6 0.6
+let shift_c = (mean(v(vout)[2,3]) - mean(v(vout)[0,1])) / 5m
 print shift_c
 .endc
 .end

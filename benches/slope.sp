@@ -11,6 +11,9 @@ martemp slope: dc at -40, 27 and 105 C, chopper held in each phase and averaged
 .param vdd=3.3 speed=1
 .include dc_fixture.spice
 
+* this deck has no .noise
+.options klu
+
 vdd VDD 0 {vdd}
 vtrack TRACK 0 {vdd}
 xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_analog
@@ -20,17 +23,11 @@ xadc VDD 0 VOUT TRACK adc_load
 echo "temp vout" > slope.txt
 foreach t -40 27 105
   alterparam tg = $t
-  alterparam ph = 1
   reset
   set temp = $t
-  op
-  let v1 = v(vout)
-  set v1 = "$&v1"
-  alterparam ph = 0
-  reset
-  set temp = $t
-  op
-  let vout_avg = (v(vout) + $v1) / 2
+  save v(vout)
+  dc vph 1 0 -1
+  let vout_avg = mean(v(vout))
   echo "$t $&vout_avg" >> slope.txt
 end
 .endc

@@ -11,6 +11,9 @@ martemp temperature error: dc at the run's temperature, chopper held in each pha
 .param vdd=3.3 speed=1
 .include dc_fixture.spice
 
+* klu cuts the factor time of the 729-unit array by a third; this deck has no .noise
+.options klu
+
 vdd VDD 0 {vdd}
 vtrack TRACK 0 {vdd}
 xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_analog
@@ -19,18 +22,21 @@ xadc VDD 0 VOUT TRACK adc_load
 .control
 set t = $temp
 alterparam tg = $t
-alterparam ph = 1
 reset
 set temp = $t
-op
-let v1 = v(vout)
-set v1 = "$&v1"
-alterparam ph = 0
-reset
-set temp = $t
-op
-let vout_avg = (v(vout) + $v1) / 2
-let err_c = vout_avg / 5m - ($t + 273.15)
-print err_c
+
+* phase 1 solved from the node guesses, phase 2 continued from it in the same load
+save v(vout) v(xdut.vptat) v(xdut.vb) v(xdut.xptat.q2)
+dc vph 1 0 -1
+let vout_avg = mean(v(vout))
+let err_held = vout_avg / 5m - ($t + 273.15)
+
+* The held phases leave out the residual that chopping leaves. Each sample adds the chop_offset
+* limit (60 uV at the amplifier's input) through the loop gain from VB - VAM to VPTAT, in the
+* direction that makes its error larger.
+let gain = mean(v(xdut.vptat) / (v(xdut.vb) - v(xdut.xptat.q2)))
+let residual_c = 60u * gain / 5m
+let err_c = err_held >= 0 ? err_held + residual_c : err_held - residual_c
+print err_held residual_c err_c
 .endc
 .end

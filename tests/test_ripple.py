@@ -72,6 +72,14 @@ def test_triangle_on_ramp(tmp_path):
     assert ripple_mvpp(path) == pytest.approx(2.0, rel=0.01)
 
 
+def test_sine_on_ramp(tmp_path):
+    # a sine of 1.6 mV pp at the chopper frequency on 3 mV of drift a period, falling
+    time = record()
+    values = 1.8 - 3.0 * time + 0.8e-3 * np.sin(2 * np.pi * phase(time))
+    path = write_table(tmp_path / "sine_ramp.txt", time, values)
+    assert ripple_mvpp(path) == pytest.approx(1.6, rel=0.01)
+
+
 def test_square(tmp_path):
     time = record()
     path = write_table(tmp_path / "square.txt", time, 1.5 + square(time, 1.0e-3))
