@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-K1 = 1
+K1 = 81
 
 PR = "sg13g2_pr"
 PMOS = f"{PR}/sg13_hv_pmos.sym"
@@ -151,7 +151,7 @@ wire((X_RM, Y_RM + 30), (X_PORT_RIGHT, Y_RM + 30))
 
 # diode-connected arrays: base to collector, substrate and emitter to VSS
 arrays = [
-    (X_A, f"Q1[{K1}:1]", f"K1 = {K1},\ntile centre"),
+    (X_A, f"Q1[{K1}:1]", f"K1 = {K1} units,\none at each tile centre"),
     (X_B, f"Q2[{8 * K1}:1]", "8 K1 units around Q1,\ndensity ratio 64"),
 ]
 for x, name, reason in arrays:
@@ -161,6 +161,8 @@ for x, name, reason in arrays:
     wire((x - 20, Y_HBT), (x - 20, Y_DIODE), (x + 20, Y_DIODE))
     wire((x + 20, Y_HBT), (x + 20, Y_HBT + 30))
     wire((x + 20, Y_HBT + 30), (x + 20, Y_VSS))
+
+text("array plan: 27 x 27 units,\n9 x 9 tiles of 3 x 3 units,\nQ1 at each tile centre,\ncommon centroid", X_A + 80, Y_R2 - 20)
 
 wire((X_PORT_LEFT, Y_VSS), (X_A + 20, Y_VSS), (X_B + 20, Y_VSS), (X_O + 20, Y_VSS))
 
