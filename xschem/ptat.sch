@@ -38,12 +38,12 @@ T {bias leg, one unit} 2020 80 0 0 0.25 0.25 {}
 T {into the bias cell} 2020 100 0 0 0.25 0.25 {}
 T {cascode} 2020 240 0 0 0.25 0.25 {}
 C {lab_wire.sym} 1870 200 0 0 {name=l4 lab=i}
-C {sg13g2_pr/rsil.sym} 1420 630 0 0 {name=R2 w=0.5u l=17.07e-3 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1420 830 0 0 {name=R2T w=0.5u l=26.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1420 630 0 0 {name=R2 w=0.5u l=16.986e-3 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 830 0 0 {name=R2T w=0.5u l=28.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {rsil part of R2,} 1570 605 0 0 0.25 0.25 {}
 T {G = 13.7} 1570 625 0 0 0.25 0.25 {}
-T {trim share 5.5 %,} 1590 805 0 0 0.25 0.25 {}
-T {tuned for K1 = 1 at tt} 1590 825 0 0 0.25 0.25 {}
+T {trim share 5.8 %, minimax over} 1590 805 0 0 0.25 0.25 {}
+T {corners and -40, 27, 85, 105 C} 1590 825 0 0 0.25 0.25 {}
 C {lab_wire.sym} 1420 770 0 0 {name=l5 lab=r2}
 C {sg13g2_pr/rsil.sym} 770 700 0 0 {name=R1 w=0.5u l=10.64e-3 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {143 kohm at 27 C,} 920 675 0 0 0.25 0.25 {}

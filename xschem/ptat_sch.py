@@ -117,10 +117,10 @@ wire((X_I + 20, Y_CASCODE + 30), (X_I + 20, Y_IBIAS), (X_PORT_RIGHT, Y_IBIAS))
 # leg O: R2 (rsil) over R2T (rppd trim segment)
 leg = X_O + 20
 resistor = "body=VSS spiceprefix=X b=0 m=1"
-instance(RSIL, leg, Y_R2, f"name=R2 w=0.5u l=17.07e-3 model=rsil {resistor}")
-instance(RPPD, leg, Y_HBT, f"name=R2T w=0.5u l=26.5e-6 model=rppd {resistor}")
+instance(RSIL, leg, Y_R2, f"name=R2 w=0.5u l=16.986e-3 model=rsil {resistor}")
+instance(RPPD, leg, Y_HBT, f"name=R2T w=0.5u l=28.3e-6 model=rppd {resistor}")
 text("rsil part of R2,\nG = 13.7", leg + 150, Y_R2 - 25)
-text("trim share 5.5 %,\ntuned for K1 = 1 at tt", leg + 170, Y_HBT - 25)
+text("trim share 5.8 %, minimax over\ncorners and -40, 27, 85, 105 C", leg + 170, Y_HBT - 25)
 wire((leg, Y_CASCODE + 30), (leg, Y_VPTAT))
 wire((leg, Y_VPTAT), (leg, Y_R2 - 30))
 wire((leg, Y_VPTAT), (X_PORT_RIGHT, Y_VPTAT))
