@@ -53,12 +53,14 @@ C {lab_wire.sym} 320 560 0 0 {name=l7 lab=VA}
 C {sg13g2_pr/rsil.sym} 2200 730 0 1 {name=RM w=0.5u l=12.9e-3 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {matches R1 + 1/gm(Q2) - 1/gm(Q1)} 2220 780 0 0 0.25 0.25 {}
 T {at the amplifier input} 2220 800 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 300 830 0 0 {name=Q1[81:1] model=npn13G2 Nx=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 300 830 0 0 {name=Q1[81:1] model=npn13G2 Nx="1 selft=0" spiceprefix=X}
 T {K1 = 81 units,} 260 820 0 1 0.25 0.25 {}
 T {one at each tile centre} 260 840 0 1 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 750 830 0 0 {name=Q2[648:1] model=npn13G2 Nx=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 750 830 0 0 {name=Q2[648:1] model=npn13G2 Nx="1 selft=0" spiceprefix=X}
 T {8 K1 units around Q1,} 710 820 0 1 0.25 0.25 {}
 T {density ratio 64} 710 840 0 1 0.25 0.25 {}
+T {self-heating off in every unit:} 380 690 0 0 0.25 0.25 {}
+T {under 50 nW each, 0.003 K of error} 380 710 0 0 0.25 0.25 {}
 T {array plan: 27 x 27 units,} 380 610 0 0 0.25 0.25 {}
 T {9 x 9 tiles of 3 x 3 units,} 380 630 0 0 0.25 0.25 {}
 T {Q1 at each tile centre,} 380 650 0 0 0.25 0.25 {}

@@ -155,13 +155,15 @@ arrays = [
     (X_B, f"Q2[{8 * K1}:1]", "8 K1 units around Q1,\ndensity ratio 64"),
 ]
 for x, name, reason in arrays:
-    instance(NPN, x, Y_HBT, f"name={name} model=npn13G2 Nx=1 spiceprefix=X")
+    # the symbol writes only Nx, so selft rides on it
+    instance(NPN, x, Y_HBT, f'name={name} model=npn13G2 Nx="1 selft=0" spiceprefix=X')
     text(reason, x - 40, Y_HBT - 10, flip=1)
     wire((x + 20, Y_DIODE), (x + 20, Y_HBT - 30))
     wire((x - 20, Y_HBT), (x - 20, Y_DIODE), (x + 20, Y_DIODE))
     wire((x + 20, Y_HBT), (x + 20, Y_HBT + 30))
     wire((x + 20, Y_HBT + 30), (x + 20, Y_VSS))
 
+text("self-heating off in every unit:\nunder 50 nW each, 0.003 K of error", X_A + 80, Y_R2 + 60)
 text("array plan: 27 x 27 units,\n9 x 9 tiles of 3 x 3 units,\nQ1 at each tile centre,\ncommon centroid", X_A + 80, Y_R2 - 20)
 
 wire((X_PORT_LEFT, Y_VSS), (X_A + 20, Y_VSS), (X_B + 20, Y_VSS), (X_O + 20, Y_VSS))
