@@ -11,20 +11,20 @@ martemp bipolar junctions: vdd first with vddd absent, vddd, EN, SPEED down and 
 .param vdd=3.3 vddd=1.2 speed=1
 .include tran_fixture.spice
 
-* vdd ramps up in 1 us with vddd absent until 5 us; SPEED falls at 50 us and rises at 80 us; EN falls at 100 us
+* vdd ramps up in 1 us with vddd absent until 5 us; SPEED falls at 30 us and rises at 45 us; EN falls at 60 us
 .param tramp=1u
 .param tvddd=5u
 .param ten=10u
-.param tslow=50u
-.param tfast=80u
-.param toff=100u
+.param tslow=30u
+.param tfast=45u
+.param toff=60u
 
 * vddd rising under a held input stops the looser time-step control
 .options reltol=1e-4 trtol=7
 
 .control
 save v(xdut.xcore.xanalog.xptat.va) v(xdut.xcore.xanalog.xptat.q2) i(vdd)
-tran 10n 130u
+tran $&tstep 70u
 meas tran va_max max v(xdut.xcore.xanalog.xptat.va)
 meas tran q2_max max v(xdut.xcore.xanalog.xptat.q2)
 meas tran va_min min v(xdut.xcore.xanalog.xptat.va)

@@ -9,7 +9,7 @@ martemp supply current: vdd first with vddd absent, then power-down, then runnin
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-.param tstop={speed ? 100u : 400u}
+.param tstop={speed ? 60u : 300u}
 .csparam tstop={tstop}
 .include tran_fixture.spice
 .param tvddd=5u
@@ -17,7 +17,7 @@ martemp supply current: vdd first with vddd absent, then power-down, then runnin
 
 .control
 save i(vdd)
-tran 10n $&tstop
+tran $&tstep $&tstop
 let tfrom = tstop - 16 * tchop
 meas tran i_novddd avg i(vdd) from=2u to=4.5u
 meas tran i_off avg i(vdd) from=7u to=9.5u

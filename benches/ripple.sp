@@ -10,18 +10,21 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 
 .param vdd=3.3 vddd=1.2 speed=1
 .include tran_fixture.spice
-* EN is high from the start, so the run begins at the sensor's operating point, and CLK starts
-* at once; the record used is ten whole chopper periods after the loop has settled into its
-* chopping regime (more than three loop time constants: about 4 us fast, 30 us low power).
+.include tran_nodeset.spice
+
+* EN is high from the start, so the run begins at the operating point with the chopper held in one
+* phase and CLK starts at once. The record is four whole chopper periods once the loop and the filter
+* are near the chopped equilibrium (about three of their time constants); what remains of their
+* settling is a slow drift, which the measurement removes with its trend line.
 .param ten=0
-.param tfrom={tclk0 + (speed ? 15u : 100u)}
-.param tstop={tfrom + 10 * tchop}
+.param tfrom={tclk0 + (speed ? 8u : 50u)}
+.param tstop={tfrom + 4 * tchop}
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
-* the chopper period is 1 us fast and 8 us low power; steps up to 20 ns hold its edges
-.csparam tstep={speed ? 10n : 20n}
 
 .control
+alterparam tg = $temp
+reset
 save v(vout)
 tran $&tstep $&tstop
 set wr_singlescale

@@ -10,7 +10,7 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 
 .param vdd=3.3 vddd=1.2 speed=1
 * the ratio is held to 5 %, far wider than the 0.5 C of the wake-up rows (31.7 us and 111.6 us at tt)
-.param tsettle={speed ? 50u : 250u}
+.param tsettle={speed ? 40u : 200u}
 .csparam tsettle={tsettle}
 .include tran_fixture.spice
 
@@ -29,7 +29,7 @@ foreach ramp 1u 100u
   alterparam tramp = $ramp
   reset
   let tstop = $ramp + tsettle
-  tran 10n $&tstop uic
+  tran $&tstep $&tstop uic
   let tfrom = tstop - 8 * tchop
   meas tran vout_avg avg v(vout) from=$&tfrom to=$&tstop
   let vout_ratio = vout_avg / (5m * tk)

@@ -1,13 +1,17 @@
 * transient testbench fixture: supplies, pins driven through 1 kohm with 2 ns edges, adc load
 * the chip clock runs at twice the chopper frequency, clkgen divides it by two
 
-* looser time-step control: the clock edges set the run time, and the figures are in mV
-.options reltol=1e-3 trtol=40 itl4=100
+* looser time-step control: the clock edges set the run time, and the figures are in mV;
+* klu factors the 729-unit array about a fifth faster, and no transient deck runs .noise
+.options reltol=1e-3 trtol=40 itl4=100 klu
 .param tclk={speed ? 500n : 4u}
 .param duty=0.5
 .param nclk=1e9
 .param tclk0=100n
 .param tchop={2*tclk}
+* the print step also caps the time step: edges set the step in fast mode, the cap in low power
+.param tstep={speed ? 20n : 200n}
+.csparam tstep={tstep}
 .param tramp=0
 .param tvddd=0
 .param ten=5u

@@ -9,13 +9,13 @@ martemp wake-up: EN rises at 5 us, output recorded for the settling measurement
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-.param tstop={speed ? 100u : 400u}
+.param tstop={speed ? 55u : 255u}
 .csparam tstop={tstop}
 .include tran_fixture.spice
 
 .control
 save v(vout)
-tran 10n $&tstop
+tran $&tstep $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vout)
