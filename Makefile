@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ptat chopamp startup bias rcfilt buffer clkgen lvlshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists run test clean
+.PHONY: all netlists run test clean crossings
 
 all: netlists
 
@@ -23,3 +23,9 @@ test:
 
 clean:
 	rm -rf build
+
+# the crossings beyond the locked corners, once outside CI; the table is written into doc/
+# failures are recorded too, so the table is copied whatever the verdict
+crossings: netlists
+	signoff run crossings/crossings.toml; status=$$?; \
+	cp build/signoff/crossings/spec/table.md doc/crossings-table.md && exit $$status

@@ -1,4 +1,4 @@
-* transient testbench fixture: supplies, pins driven through 1 kohm with 2 ns edges, adc load
+* transient testbench fixture: supplies, pins driven through 1 kohm with 2 ns edges (CLK edges set by edge), adc load
 * the chip clock runs at twice the chopper frequency, clkgen divides it by two
 
 * looser time-step control: the clock edges set the run time, and the figures are in mV;
@@ -16,6 +16,8 @@
 .param tvddd=0
 .param ten=5u
 .param tedge=2n
+* edge is the CLK edge, tedge the EN edge
+.param edge=2n
 .param toff=1
 .param tslow=1
 .param tfast=2
@@ -28,7 +30,7 @@ vddd VDDD 0 pwl(0 {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n)} {tramp + tvddd
 * ten = 0 holds EN high from the start: the run then begins at the sensor's settled operating point
 ven en_source 0 pwl(0 {ten > 0 ? 0 : vddd} {max(ten, 1n)} {ten > 0 ? 0 : vddd} {max(ten, 1n) + tedge} {vddd} {toff} {vddd} {toff + 2n} 0)
 vspeed speed_source 0 pwl(0 {speed*vddd} {tslow} {speed*vddd} {tslow + 2n} 0 {tfast} 0 {tfast + 2n} {vddd})
-vclk clk_source 0 pulse(0 {vddd} {tclk0} 2n 2n {duty*tclk-2n} {tclk} {nclk})
+vclk clk_source 0 pulse(0 {vddd} {tclk0} {edge} {edge} {duty*tclk-edge} {tclk} {nclk})
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k
