@@ -12,27 +12,27 @@ C {opin.sym} 2500 760 0 0 {name=p5 lab=VAM}
 C {opin.sym} 2500 500 0 0 {name=p6 lab=VB}
 C {opin.sym} 2500 440 0 0 {name=p7 lab=VPTAT}
 C {opin.sym} 2500 380 0 0 {name=p8 lab=IBIAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MA[8:1] w=2u l=8u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MA[8:1] w=10u l=80u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=CA[8:1] w=2u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-T {leg A, 8 units,} 470 80 0 0 0.25 0.25 {}
-T {0.5 V overdrive for matching} 470 100 0 0 0.25 0.25 {}
+T {leg A, 8 units of 800 um2:} 470 80 0 0 0.25 0.25 {}
+T {O/B ratio sigma about 0.07 %} 470 100 0 0 0.25 0.25 {}
 T {cascode, keeps the} 470 240 0 0 0.25 0.25 {}
 T {leg ratio at any VA} 470 260 0 0 0.25 0.25 {}
 C {lab_wire.sym} 320 200 0 0 {name=l1 lab=a}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 100 0 0 {name=MB[1:1] w=2u l=8u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 100 0 0 {name=MB[1:1] w=10u l=80u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 260 0 0 {name=CB[1:1] w=2u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 T {leg B, the unit,} 920 80 0 0 0.25 0.25 {}
 T {0.75 uA at 27 C} 920 100 0 0 0.25 0.25 {}
 T {cascode} 920 240 0 0 0.25 0.25 {}
 C {lab_wire.sym} 770 200 0 0 {name=l2 lab=b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MO[8:1] w=2u l=8u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MO[8:1] w=10u l=80u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=CO[8:1] w=2u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 T {leg O, 8 units,} 1570 80 0 0 0.25 0.25 {}
 T {gain I_O/I_B = 8} 1570 100 0 0 0.25 0.25 {}
 T {cascode, VPTAT up to} 1570 240 0 0 0.25 0.25 {}
 T {1.95 V at 3.0 V} 1570 260 0 0 0.25 0.25 {}
 C {lab_wire.sym} 1420 200 0 0 {name=l3 lab=o}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1850 100 0 0 {name=MI[1:1] w=2u l=8u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1850 100 0 0 {name=MI[1:1] w=10u l=80u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1850 260 0 0 {name=CI[1:1] w=2u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 T {bias leg, one unit} 2020 80 0 0 0.25 0.25 {}
 T {into the bias cell} 2020 100 0 0 0.25 0.25 {}

@@ -73,7 +73,7 @@ instance("opin.sym", X_PORT_RIGHT, Y_IBIAS, "name=p8 lab=IBIAS")
 
 # mirror and cascode legs: column, mirror, cascode, units, inner net, reasons
 legs = [
-    (X_A, "MA", "CA", 8, "a", "leg A, 8 units,\n0.5 V overdrive for matching",
+    (X_A, "MA", "CA", 8, "a", "leg A, 8 units of 800 um2:\nO/B ratio sigma about 0.07 %",
      "cascode, keeps the\nleg ratio at any VA"),
     (X_B, "MB", "CB", 1, "b", "leg B, the unit,\n0.75 uA at 27 C", "cascode"),
     (X_O, "MO", "CO", 8, "o", "leg O, 8 units,\ngain I_O/I_B = 8",
@@ -84,7 +84,7 @@ legs = [
 for x, mirror, cascode, units, inner, mirror_reason, cascode_reason in legs:
     drain = x + 20
     pmos = "model=sg13_hv_pmos spiceprefix=X ng=1 m=1"
-    instance(PMOS, x, Y_MIRROR, f"name={mirror}[{units}:1] w=2u l=8u {pmos}")
+    instance(PMOS, x, Y_MIRROR, f"name={mirror}[{units}:1] w=10u l=80u {pmos}")
     instance(PMOS, x, Y_CASCODE, f"name={cascode}[{units}:1] w=2u l=2u {pmos}")
     text(mirror_reason, x + 170, Y_MIRROR - 20)
     text(cascode_reason, x + 170, Y_CASCODE - 20)
