@@ -6,7 +6,6 @@
 .options reltol=1e-3 trtol=40 itl4=100 klu
 .param tclk={speed ? 500n : 4u}
 .param duty=0.5
-.param nclk=1e9
 .param tclk0=100n
 .param tchop={2*tclk}
 * the print step also caps the time step: edges set the step in fast mode, the cap in low power
@@ -27,10 +26,22 @@
 * tramp > 0 ramps vdd and vddd from zero; tvddd > 0 holds vddd at zero until then
 vdd VDD 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
 vddd VDDD 0 pwl(0 {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n)} {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n) + max(tramp, 1u)} {vddd})
+* Every logic edge is drawn as four straight pieces of one slope, so the breakpoints restart the
+* time step inside the edge. On a plain ramp the step grew past 0.7 ns, the lv input inverter of a
+* level shifter switched inside one step, and ngspice stopped with every node at nan.
 * ten = 0 holds EN high from the start: the run then begins at the sensor's settled operating point
-ven en_source 0 pwl(0 {ten > 0 ? 0 : vddd} {max(ten, 1n)} {ten > 0 ? 0 : vddd} {max(ten, 1n) + tedge} {vddd} {toff} {vddd} {toff + 2n} 0)
-vspeed speed_source 0 pwl(0 {speed*vddd} {tslow} {speed*vddd} {tslow + 2n} 0 {tfast} 0 {tfast + 2n} {vddd})
-vclk clk_source 0 pulse(0 {vddd} {tclk0} {edge} {edge} {duty*tclk-edge} {tclk} {nclk})
+.param en0={ten > 0 ? 0 : vddd} ton={max(ten, 1n)}
+ven en_source 0 pwl(0 {en0} {ton} {en0} {ton + tedge/4} {en0 + (vddd - en0)/4}
++ {ton + tedge/2} {en0 + (vddd - en0)/2} {ton + 3*tedge/4} {en0 + 3*(vddd - en0)/4} {ton + tedge} {vddd}
++ {toff} {vddd} {toff + 0.5n} {3*vddd/4} {toff + 1n} {vddd/2} {toff + 1.5n} {vddd/4} {toff + 2n} 0)
+.param speed0={speed*vddd}
+vspeed speed_source 0 pwl(0 {speed0} {tslow} {speed0} {tslow + 0.5n} {3*speed0/4} {tslow + 1n} {speed0/2}
++ {tslow + 1.5n} {speed0/4} {tslow + 2n} 0 {tfast} 0 {tfast + 0.5n} {vddd/4} {tfast + 1n} {vddd/2}
++ {tfast + 1.5n} {3*vddd/4} {tfast + 2n} {vddd})
+.param fall={duty*tclk}
+vclk clk_source 0 pwl(0 0 {edge/4} {vddd/4} {edge/2} {vddd/2} {3*edge/4} {3*vddd/4} {edge} {vddd}
++ {fall} {vddd} {fall + edge/4} {3*vddd/4} {fall + edge/2} {vddd/2} {fall + 3*edge/4} {vddd/4} {fall + edge} 0
++ {tclk} 0) r=0 td={tclk0}
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k
