@@ -134,18 +134,18 @@ C {lab_pin.sym} 680 700 0 0 {name=l74 lab=ENH}
 C {lab_pin.sym} 720 730 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 720 700 0 1 {name=l76 lab=VSS}
 T {opens the load in power-down, shared so it adds no mismatch} 740 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=M5 w=4u l=3u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=M5 w=38.8u l=30u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1120 670 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} 1080 700 0 0 {name=l78 lab=NO}
 C {lab_pin.sym} 1120 730 0 1 {name=l79 lab=S5}
 C {lab_pin.sym} 1120 700 0 1 {name=l80 lab=VSS}
-T {same current density as the load, 6 uA} 1140 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=M5EN w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {built like the loads (L = 30 um, four times their current) so that V(NO) equals V(ND); each swap of the output chopper moves the drains between the two, and any difference pumps charge into NO. Width 3 % under four loads because M5 sits at OUT, about 1.3 V higher, and its drain voltage lowers its VGS by 5 mV} 1140 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=M5EN w=20u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1520 670 0 1 {name=l81 lab=S5}
 C {lab_pin.sym} 1480 700 0 0 {name=l82 lab=ENH}
 C {lab_pin.sym} 1520 730 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1520 700 0 1 {name=l84 lab=VSS}
-T {opens the second stage in power-down} 1540 740 0 0 0.15 0.15 {}
+T {opens the second stage in power-down; twice MLEN for twice its current, so both sources sit equally above VSS} 1540 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 700 0 0 {name=M6 w=2u l=4u m=8 model=sg13_hv_pmos spiceprefix=X ng=1}
 C {lab_pin.sym} 1920 730 0 1 {name=l85 lab=OUT}
 C {lab_pin.sym} 1880 700 0 0 {name=l86 lab=PB}
