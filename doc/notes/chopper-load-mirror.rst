@@ -41,9 +41,10 @@ frozen, |mean| + 3 sigma      1.67 mV                     1.52 mV
 correlation with frozen       0.34                        0.14
 ============================  ==========================  ============================
 
-The spread fell by a factor of 14 (fast) and 28 (low power); what remains is a systematic offset
-of the same sign in every sample, still above the 60 uV of the row, which stays in
-``signoff/pending``. Its cause is not found yet. The input-chopper switches at half their width
+The spread fell by a factor of 14 (fast) and 28 (low power). What remained was a systematic offset
+of the same sign in every sample, still above the 60 uV of the row. Its cause, the step between the
+levels of ND and NO that the output chopper puts on the pair's drains, and its fix are in
+"Output chopper between unequal drain levels". The input-chopper switches at half their width
 moved the fast residual of sample 1 from -237 uV to -212 uV (one run by hand on the deck that
 signoff wrote), so their charge is a small part of it; the same run with half-width output-chopper
 switches stopped in the simulator and gave no figure.
