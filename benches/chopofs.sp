@@ -19,8 +19,8 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 * servo gain from OUT to the INP source: 0.03 settles over 50 chopper periods, 1 rings
 .param beta=0.3
 
-* frozen, settling and measured chopper periods; with beta = 0.3 the per-period mean settles
-* within 0.1 uV in 20 periods fast and 5 periods in low power
+* frozen, settling and measured chopper periods; with beta = 0.3 the error of the per-period mean
+* falls tenfold in about 6 periods fast and 1.2 periods in low power
 .param frozen=2
 .param settle={speed > 0.5 ? 24 : 12}
 .param measured=4
