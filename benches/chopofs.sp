@@ -12,17 +12,18 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 .param clock_period={speed > 0.5 ? 500n : 4u}
 .param chopper_period={2*clock_period}
 
-* VA and VB of the core at 27 C (0.71 V with K1 = 1, 0.6 V with K1 = 81), falling like a VBE
-.param vcm=0.71 vcm_tc=-1.9m
+* VA and VB of the core at 27 C with K1 = 81, falling like a VBE
+.param vcm=0.597 vcm_tc=-1.65m
 * ptat's bias leg into IBIAS, nearly flat over temperature because R1 is rsil
 .param ibias=0.75u
 * servo gain from OUT to the INP source: 0.03 settles over 50 chopper periods, 1 rings
 .param beta=0.3
 
 * frozen, settling and measured chopper periods; with beta = 0.3 the error of the per-period mean
-* falls tenfold in about 6 periods fast and 1.2 periods in low power
+* falls tenfold in about 6 periods fast and 1.2 periods in low power, so a 2 mV frozen offset
+* leaves about 2 uV after the settling periods of either speed
 .param frozen=2
-.param settle={speed > 0.5 ? 24 : 12}
+.param settle={speed > 0.5 ? 18 : 5}
 .param measured=4
 .param clock_start={frozen*chopper_period}
 .param window_start={clock_start + settle*chopper_period}
@@ -31,7 +32,8 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 .csparam window_start={window_start}
 .csparam stop={stop}
 .csparam supply={vdd}
-.csparam max_step={speed > 0.5 ? 5n : 20n}
+* the print step also caps the time step; the clock edges are breakpoints
+.csparam max_step={speed > 0.5 ? 20n : 100n}
 
 * supplies and logic pins, 1 kohm sources
 vsupply VDD 0 {vdd}
@@ -68,12 +70,12 @@ xra common VA 0 rsil w=0.5u l=0.313e-3 m=1 b=0
 xrm VA INN 0 rsil w=0.5u l=12.82e-3 m=1 b=0
 
 * PG: gates of the 18 mirror units of ptat and its wire
-xpg PG_DRAIN OUT VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=18
+xpg PG_DRAIN OUT VDD VDD sg13_hv_pmos w=10u l=80u ng=1 m=18
 vpg PG_DRAIN 0 {vdd/2}
 
 * PG level: one mirror unit as a diode at the leg current
 ireplica REPLICA 0 {ibias}
-xreplica REPLICA REPLICA VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
+xreplica REPLICA REPLICA VDD VDD sg13_hv_pmos w=10u l=80u ng=1 m=1
 
 * The servo stands in for the core's loop: proportional, so it leaves no slow tail to load the
 * Miller capacitor while the window is averaged. OUT then sits Vos/beta below the PG level.
@@ -100,7 +102,7 @@ cw_clkh CLKH 0 20f
 
 .control
 save v(INP) v(INN) v(OUT) v(P1) v(P2)
-tran 1n $&stop 0 $&max_step
+tran $&max_step $&stop
 let offset = v(INP) - v(INN)
 meas tran frozen avg offset from=0 to=$&clock_start
 meas tran chopped avg offset from=$&window_start to=$&stop

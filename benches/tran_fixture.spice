@@ -45,6 +45,12 @@ vclk clk_source 0 pwl(0 0 {edge/4} {vddd/4} {edge/2} {vddd/2} {3*edge/4} {3*vddd
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k
+
+* wiring of the logic pins from the imager's control logic: without it each pin is 1 kohm into one
+* lv gate, a time constant of a few ps, and runs stopped at clock edges
+cwire_en EN 0 50f
+cwire_speed SPEED 0 50f
+cwire_clk CLK 0 50f
 vtrack TRACK 0 {vdd}
 
 xdut VDD 0 VDDD EN SPEED CLK VOUT martemp
