@@ -29,3 +29,19 @@ clean:
 crossings: netlists
 	signoff run crossings/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md doc/crossings-table.md && exit $$status
+
+# the drawn ptat core; kit cells come in read-only, so the GDS keeps their layers
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout rules
+
+layout: build/layout/ptat.gds
+
+build/layout/ptat.gds: layout/ptat.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/ptat.log 2>&1 </dev/null
+	@grep -q "^ptat written" build/layout/ptat.log || { echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
+
+# two of the kit's rules measured on the built GDS, beside signoff's DRC
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/ptat.gds

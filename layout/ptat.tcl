@@ -1,0 +1,393 @@
+# ptat core: npn13G2 array, rsil strips and the cascoded PMOS mirror
+# run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/ptat.tcl
+
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+set build build/layout
+file mkdir $build
+
+drc off
+locking disable
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+
+# a via with square metal pads; level 1 joins metal1 and metal2
+proc via {level x y} {
+    set lower metal$level
+    set upper metal[expr {$level + 1}]
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc tag {net layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}
+
+# dummy unit: the kit cell without its emitter and base, so it extracts as no device
+load npn13G2
+flatten npn13G2_dummy
+load npn13G2_dummy
+box -4um -4um 4um 4um
+foreach type {gemitterc nemitter pbasec pbase} {
+    erase $type
+}
+rect metal1 -0.925 -1.26 0.925 1.25
+
+load ptat
+box 0 0 0 0
+
+# npn13G2 array: 27 x 27 units in 9 x 9 tiles of 3 x 3, Q1 at each tile centre,
+# inside a ring of dummies
+set pitch 7.5
+set array_x 6.0
+set array_y 6.0
+set units 29
+
+# channel of metal4 tracks between the lower blocks and the mirror
+set track_q2 222.0
+set track_va 224.0
+set track_vb 226.0
+set track_vptat 228.0
+set track_r2 230.0
+set channel_left 1.0
+set channel_right 366.0
+
+proc substrate_ties {x y} {
+    # the kit cell's ring carries no contacts; tie it on all four sides
+    rect psd [expr {$x - 3.15}] [expr {$y - 0.375}] [expr {$x - 2.65}] [expr {$y + 0.825}]
+    rect psc [expr {$x - 2.98}] [expr {$y - 0.275}] [expr {$x - 2.82}] [expr {$y + 0.725}]
+    rect metal1 [expr {$x - 3.15}] [expr {$y - 0.375}] [expr {$x - 2.65}] [expr {$y + 0.825}]
+    rect psd [expr {$x + 2.65}] [expr {$y - 0.375}] [expr {$x + 3.15}] [expr {$y + 0.825}]
+    rect psc [expr {$x + 2.82}] [expr {$y - 0.275}] [expr {$x + 2.98}] [expr {$y + 0.725}]
+    rect metal1 [expr {$x + 2.65}] [expr {$y - 0.375}] [expr {$x + 3.15}] [expr {$y + 0.825}]
+    rect psd [expr {$x - 0.6}] [expr {$y - 3.13}] [expr {$x + 0.6}] [expr {$y - 2.63}]
+    rect psc [expr {$x - 0.5}] [expr {$y - 2.96}] [expr {$x + 0.5}] [expr {$y - 2.80}]
+    rect metal1 [expr {$x - 0.6}] [expr {$y - 3.13}] [expr {$x + 0.6}] [expr {$y - 2.63}]
+    rect psd [expr {$x - 0.6}] [expr {$y + 3.08}] [expr {$x + 0.6}] [expr {$y + 3.58}]
+    rect psc [expr {$x - 0.5}] [expr {$y + 3.25}] [expr {$x + 0.5}] [expr {$y + 3.41}]
+    rect metal1 [expr {$x - 0.6}] [expr {$y + 3.08}] [expr {$x + 0.6}] [expr {$y + 3.58}]
+    via 1 [expr {$x - 2.9}] $y
+    via 1 [expr {$x + 2.9}] $y
+}
+
+for {set i 0} {$i < $units} {incr i} {
+    set x [expr {$array_x + $i * $pitch}]
+    for {set j 0} {$j < $units} {incr j} {
+        set y [expr {$array_y + $j * $pitch}]
+        substrate_ties $x $y
+        if {$i == 0 || $j == 0 || $i == $units - 1 || $j == $units - 1} {
+            place npn13G2_dummy $x $y
+            continue
+        }
+        place npn13G2 $x $y
+
+        # base to collector on both sides of the emitter
+        rect metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.6}] [expr {$y + 1.25}]
+        rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+        rect metal1 [expr {$x - 2.0}] [expr {$y - 2.35}] [expr {$x + 2.0}] [expr {$y - 1.02}]
+
+        # Q1 units go to the VA line right of the centre, Q2 units to the q2 line left of it
+        if {($i - 1) % 3 == 1 && ($j - 1) % 3 == 1} {
+            set line [expr {$x + 1.5}]
+        } else {
+            set line [expr {$x - 1.5}]
+        }
+        via 1 $line [expr {$y - 1.9}]
+        via 2 $line [expr {$y - 1.9}]
+    }
+
+    # emitters and ties on metal2 rows
+    set y [expr {$array_y + $i * $pitch}]
+    rect metal2 $channel_left [expr {$y - 0.785}] 221.0 [expr {$y + 0.77}]
+}
+set array_top [expr {$array_y + ($units - 1) * $pitch}]
+rect metal2 1.0 [expr {$array_y - 0.785}] 2.4 [expr {$array_top + 0.77}]
+rect metal2 219.6 [expr {$array_y - 0.785}] 221.0 [expr {$array_top + 0.77}]
+tag VSS metal2 1.7 [expr {$array_y + 100.0}]
+
+# metal3 column lines up to the channel
+for {set i 1} {$i < $units - 1} {incr i} {
+    set x [expr {$array_x + $i * $pitch}]
+    set bottom [expr {$array_y + $pitch - 2.1}]
+    rect metal3 [expr {$x - 1.68}] $bottom [expr {$x - 1.32}] [expr {$track_q2 + 0.2}]
+    via 3 [expr {$x - 1.5}] $track_q2
+    if {($i - 1) % 3 == 1} {
+        set bottom [expr {$array_y + 2 * $pitch - 2.1}]
+        rect metal3 [expr {$x + 1.32}] $bottom [expr {$x + 1.68}] [expr {$track_va + 0.2}]
+        via 3 [expr {$x + 1.5}] $track_va
+    }
+}
+
+# resistor strips, interdigitated about the block centre: R1 52 x 204.62 um, R2 84 x 202.21 um,
+# RM 64 x 201.56 um, each within 0.01 % of the schematic's length
+set strip_pitch 0.68
+set strip_x 226.5
+set strip_y 112.0
+set lengths {R1 204.62 R2 202.21 RM 201.56}
+set halves {R1 26 R2 42 RM 32}
+
+# first half by largest remainder, second half its mirror image
+set order {}
+set placed {R1 0 R2 0 RM 0}
+for {set k 1} {$k <= 100} {incr k} {
+    set best ""
+    set lead -1e9
+    foreach name {R1 R2 RM} {
+        set due [expr {[dict get $halves $name] * $k / 100.0 - [dict get $placed $name]}]
+        if {$due > $lead} {
+            set lead $due
+            set best $name
+        }
+    }
+    lappend order $best
+    dict incr placed $best
+}
+set order [concat dummy dummy $order [lreverse $order] dummy dummy]
+
+set top_track {R1 215.2 R2 216.0 RM 216.8}
+set bottom_track {R1 8.8 R2 8.0 RM 7.2}
+set terminal_y 217.8
+set longest 204.62
+
+proc head_stub {x from to} {
+    if {$from > $to} {
+        rect metal1 [expr {$x - 0.15}] [expr {$to - 0.2}] [expr {$x + 0.15}] $from
+    } else {
+        rect metal1 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$to + 0.2}]
+    }
+}
+
+set positions {R1 {} R2 {} RM {}}
+set p 0
+foreach name $order {
+    set x [expr {$strip_x + $p * $strip_pitch}]
+    incr p
+    if {$name eq "dummy"} {
+        # plain poly dummies, which are no resistors
+        set half [expr {$longest / 2 + 0.35}]
+        rect poly [expr {$x - 0.25}] [expr {$strip_y - $half}] [expr {$x + 0.25}] [expr {$strip_y + $half}]
+        continue
+    }
+    dict lappend positions $name $x
+    set half [expr {[dict get $lengths $name] / 2}]
+    set top [expr {$strip_y + $half}]
+    set bottom [expr {$strip_y - $half}]
+    rect nres [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $top
+    rect poly [expr {$x - 0.25}] $top [expr {$x + 0.25}] [expr {$top + 0.35}]
+    rect poly [expr {$x - 0.25}] [expr {$bottom - 0.35}] [expr {$x + 0.25}] $bottom
+    rect pc [expr {$x - 0.08}] [expr {$top + 0.12}] [expr {$x + 0.08}] [expr {$top + 0.28}]
+    rect pc [expr {$x - 0.08}] [expr {$bottom - 0.28}] [expr {$x + 0.08}] [expr {$bottom - 0.12}]
+    rect metal1 [expr {$x - 0.23}] [expr {$top + 0.095}] [expr {$x + 0.23}] [expr {$top + 0.305}]
+    rect metal1 [expr {$x - 0.23}] [expr {$bottom - 0.305}] [expr {$x + 0.23}] [expr {$bottom - 0.095}]
+}
+
+# series joins: strip k leaves at the bottom when k is even and at the top when k is odd
+set ends {}
+foreach name {R1 R2 RM} {
+    set xs [dict get $positions $name]
+    set half [expr {[dict get $lengths $name] / 2}]
+    set top [expr {$strip_y + $half + 0.1}]
+    set bottom [expr {$strip_y - $half - 0.1}]
+    for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+        set a [lindex $xs $k]
+        set b [lindex $xs [expr {$k + 1}]]
+        if {$k % 2 == 0} {
+            set y [dict get $bottom_track $name]
+            head_stub $a $bottom $y
+            head_stub $b $bottom $y
+        } else {
+            set y [dict get $top_track $name]
+            head_stub $a $top $y
+            head_stub $b $top $y
+        }
+        via 1 $a $y
+        via 1 $b $y
+        rect metal2 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}]
+    }
+
+    # both ends leave at the top, through a stack to metal3
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        head_stub $x $top $terminal_y
+        via 1 $x $terminal_y
+        via 2 $x $terminal_y
+    }
+    dict set ends $name [list [lindex $xs 0] [lindex $xs end]]
+}
+
+proc riser {x from to} {
+    rect metal3 [expr {$x - 0.18}] [expr {$from - 0.2}] [expr {$x + 0.18}] [expr {$to + 0.2}]
+    via 3 $x $to
+}
+
+# R1 from VB to q2, R2 from VPTAT to r2, RM from VA to VAM
+lassign [dict get $ends R1] first last
+riser $first $terminal_y $track_vb
+riser $last $terminal_y $track_q2
+set r1_ends [list $first $last]
+lassign [dict get $ends R2] first last
+riser $first $terminal_y $track_vptat
+riser $last $terminal_y $track_r2
+set r2_ends [list $first $last]
+lassign [dict get $ends RM] first last
+riser $first $terminal_y $track_va
+rect metal3 [expr {$last - 0.18}] [expr {$terminal_y - 0.2}] [expr {$last + 0.18}] 220.0
+tag VAM metal3 $last 219.5
+set rm_ends [list $first $last]
+
+# R2T: the rppd trim segment of R2, from r2 down to VSS beside the array
+set trim_x 223.5
+set trim_top 213.5
+set trim_bottom [expr {$trim_top - 28.3}]
+rect pres [expr {$trim_x - 0.25}] $trim_bottom [expr {$trim_x + 0.25}] $trim_top
+rect poly [expr {$trim_x - 0.25}] $trim_top [expr {$trim_x + 0.25}] [expr {$trim_top + 0.43}]
+rect poly [expr {$trim_x - 0.25}] [expr {$trim_bottom - 0.43}] [expr {$trim_x + 0.25}] $trim_bottom
+rect pc [expr {$trim_x - 0.08}] [expr {$trim_top + 0.2}] [expr {$trim_x + 0.08}] [expr {$trim_top + 0.36}]
+rect pc [expr {$trim_x - 0.08}] [expr {$trim_bottom - 0.36}] [expr {$trim_x + 0.08}] [expr {$trim_bottom - 0.2}]
+rect metal1 [expr {$trim_x - 0.23}] [expr {$trim_top + 0.175}] [expr {$trim_x + 0.23}] [expr {$trim_top + 0.385}]
+rect metal1 [expr {$trim_x - 0.23}] [expr {$trim_bottom - 0.385}] [expr {$trim_x + 0.23}] [expr {$trim_bottom - 0.175}]
+
+# Magic writes no EXTBlock over rppd; a mask hint puts it in (0.18 um beyond the poly)
+set hint [list [expr {$trim_x - 0.43}] [expr {$trim_bottom - 0.61}] [expr {$trim_x + 0.43}] [expr {$trim_top + 0.61}]]
+units microns
+property MASKHINTS_EXTBLOCK $hint
+
+head_stub $trim_x [expr {$trim_top + 0.18}] $terminal_y
+via 1 $trim_x $terminal_y
+via 2 $trim_x $terminal_y
+riser $trim_x $terminal_y $track_r2
+set y [expr {$trim_bottom - 0.28}]
+rect metal1 220.1 [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
+via 1 220.3 $y
+
+# cascoded PMOS mirror: 9 columns of stacked units in two rows, legs A : B : O : I = 8 : 1 : 8 : 1
+# placed about the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip
+set mirror_x 240.0
+set mirror_y 232.5
+set rows {{A O A O B O A O A} {A O A O I O A O A}}
+set row_y {3.0 13.0}
+set tracks {a 0 o 1 b 2 VB 3 VA 4 VPTAT 5 i 6 IBIAS 7}
+set inner {A a O o B b I i}
+set output {A VA O VPTAT B VB I IBIAS}
+
+proc mirror_rect {type x1 y1 x2 y2} {
+    global mirror_x mirror_y
+    rect $type [expr {$mirror_x + $x1}] [expr {$mirror_y + $y1}] [expr {$mirror_x + $x2}] [expr {$mirror_y + $y2}]
+}
+
+proc track_y {net} {
+    global tracks
+    return [expr {5.55 + 0.9 * [dict get $tracks $net]}]
+}
+
+# well and its tie ring on VDD
+set well_x 117.4
+set well_y 21.2
+mirror_rect nwell 0 0 $well_x $well_y
+foreach {x1 y1 x2 y2} [list 0.7 0.7 [expr {$well_x - 0.7}] 1.2 \
+                            0.7 [expr {$well_y - 1.2}] [expr {$well_x - 0.7}] [expr {$well_y - 0.7}] \
+                            0.7 0.7 1.2 [expr {$well_y - 0.7}] \
+                            [expr {$well_x - 1.2}] 0.7 [expr {$well_x - 0.7}] [expr {$well_y - 0.7}]] {
+    mirror_rect hvnsd $x1 $y1 $x2 $y2
+    mirror_rect metal1 $x1 $y1 $x2 $y2
+}
+mirror_rect hvnsc 1.0 0.87 [expr {$well_x - 1.0}] 1.03
+mirror_rect hvnsc 1.0 [expr {$well_y - 1.03}] [expr {$well_x - 1.0}] [expr {$well_y - 0.87}]
+mirror_rect hvnsc 0.87 1.0 1.03 [expr {$well_y - 1.0}]
+mirror_rect hvnsc [expr {$well_x - 1.03}] 1.0 [expr {$well_x - 0.87}] [expr {$well_y - 1.0}]
+
+# one thick-oxide region over the whole block; Magic leaves slivers between the ring and the rows
+set hint [list [expr {$mirror_x + 0.43}] [expr {$mirror_y + 0.43}] [expr {$mirror_x + $well_x - 0.43}] [expr {$mirror_y + $well_y - 0.43}]]
+property MASKHINTS_THKOX $hint
+
+for {set column 0} {$column < 9} {incr column} {
+    set x [expr {2.0 + 12.6 * $column}]
+    foreach legs $rows y $row_y {
+        set leg [lindex $legs $column]
+        mirror_rect hvpdiff $x $y [expr {$x + 11.6}] [expr {$y + 2.0}]
+        foreach offset {0.25 8.8 11.35} {
+            mirror_rect hvpdc [expr {$x + $offset - 0.08}] [expr {$y + 0.2}] [expr {$x + $offset + 0.08}] [expr {$y + 1.8}]
+            mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$y + 0.15}] [expr {$x + $offset + 0.15}] [expr {$y + 1.85}]
+        }
+
+        # inner node and leg output down or up to their channel tracks
+        foreach offset {8.8 11.35} net [list [dict get $inner $leg] [dict get $output $leg]] {
+            set track [track_y $net]
+            if {$y < $track} {
+                mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$y + 1.0}] [expr {$x + $offset + 0.15}] [expr {$track + 0.2}]
+            } else {
+                mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$track - 0.2}] [expr {$x + $offset + 0.15}] [expr {$y + 1.0}]
+            }
+            via 1 [expr {$mirror_x + $x + $offset}] [expr {$mirror_y + $track}]
+        }
+    }
+
+    # sources to the ring
+    mirror_rect metal1 [expr {$x + 0.1}] 0.7 [expr {$x + 0.4}] [expr {$well_y - 0.7}]
+
+    # gates run through both rows; PG (8 um) then PCAS (2 um)
+    mirror_rect poly [expr {$x + 0.5}] 2.6 [expr {$x + 8.5}] 16.5
+    mirror_rect poly [expr {$x + 9.1}] 2.6 [expr {$x + 11.1}] 16.5
+    mirror_rect pc [expr {$x + 1.0}] 16.12 [expr {$x + 8.0}] 16.28
+    mirror_rect metal1 [expr {$x + 0.9}] 16.05 [expr {$x + 8.1}] 16.95
+    mirror_rect via1 [expr {$x + 1.0}] 16.6 [expr {$x + 8.0}] 16.8
+    mirror_rect pc [expr {$x + 9.3}] 16.12 [expr {$x + 10.9}] 16.28
+    mirror_rect metal1 [expr {$x + 9.2}] 16.05 [expr {$x + 11.0}] 17.85
+    mirror_rect via1 [expr {$x + 9.3}] 17.5 [expr {$x + 10.9}] 17.7
+}
+mirror_rect metal2 1.5 16.45 [expr {$well_x - 1.5}] 16.95
+mirror_rect metal2 1.5 17.35 [expr {$well_x - 1.5}] 17.85
+foreach net [dict keys $tracks] {
+    set y [track_y $net]
+    mirror_rect metal2 1.5 [expr {$y - 0.18}] [expr {$well_x - 1.5}] [expr {$y + 0.18}]
+}
+
+# legs down to the channel
+foreach {net x track} [list VA 5.0 $track_va VB 17.0 $track_vb VPTAT 29.0 $track_vptat] {
+    set x [expr {$mirror_x + $x}]
+    set y [expr {$mirror_y + [track_y $net]}]
+    via 2 $x $y
+    rect metal3 [expr {$x - 0.18}] [expr {$track - 0.2}] [expr {$x + 0.18}] $y
+    via 3 $x $track
+}
+
+# channel tracks
+proc track {net y x1 x2} {
+    rect metal4 [expr {$x1 - 0.5}] [expr {$y - 0.5}] [expr {$x2 + 0.5}] [expr {$y + 0.5}]
+}
+track q2 $track_q2 [expr {$array_x + $pitch - 1.5}] [lindex $r1_ends 1]
+track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [expr {$mirror_x + 5.0}]
+track VB $track_vb [lindex $r1_ends 0] [expr {$mirror_x + 17.0}]
+track VPTAT $track_vptat [lindex $r2_ends 0] [expr {$mirror_x + 29.0}]
+track r2 $track_r2 $trim_x [lindex $r2_ends 1]
+
+# ports and probed nets
+tag q2 metal4 100.0 $track_q2
+tag VA metal4 100.0 $track_va
+tag VB metal4 [expr {$mirror_x + 17.0}] $track_vb
+tag VPTAT metal4 [expr {$mirror_x + 29.0}] $track_vptat
+tag PG metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + 16.7}]
+tag PCAS metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + 17.6}]
+tag IBIAS metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + [track_y IBIAS]}]
+tag VDD metal1 [expr {$mirror_x + 60.0}] [expr {$mirror_y + $well_y - 0.95}]
+
+cd $build
+save ptat
+gds write ptat.gds
+
+puts "ptat written"
+quit -noprompt
