@@ -274,11 +274,11 @@ set y [expr {$trim_bottom - 0.28}]
 rect metal1 220.1 [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
 via 1 220.3 $y
 
-# cascoded PMOS mirror: 9 columns of stacked units in two rows, legs A : B : O : I = 8 : 1 : 8 : 1
-# placed about the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip
-set mirror_x 240.0
+# cascoded PMOS mirror: two rows of stacked units, legs A : B : O : I = 8 : 1 : 8 : 1 placed about
+# the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip, dummy columns at the ends
+set mirror_x 222.0
 set mirror_y 232.5
-set rows {{A O A O B O A O A} {A O A O I O A O A}}
+set rows {{D A O A O B O A O A D} {D A O A O I O A O A D}}
 set row_y {3.0 13.0}
 set tracks {a 0 o 1 b 2 VB 3 VA 4 VPTAT 5 i 6 IBIAS 7}
 set inner {A a O o B b I i}
@@ -295,7 +295,7 @@ proc track_y {net} {
 }
 
 # well and its tie ring on VDD
-set well_x 117.4
+set well_x 142.6
 set well_y 21.2
 mirror_rect nwell 0 0 $well_x $well_y
 foreach {x1 y1 x2 y2} [list 0.7 0.7 [expr {$well_x - 0.7}] 1.2 \
@@ -314,14 +314,18 @@ mirror_rect hvnsc [expr {$well_x - 1.03}] 1.0 [expr {$well_x - 0.87}] [expr {$we
 set hint [list [expr {$mirror_x + 0.43}] [expr {$mirror_y + 0.43}] [expr {$mirror_x + $well_x - 0.43}] [expr {$mirror_y + $well_y - 0.43}]]
 property MASKHINTS_THKOX $hint
 
-for {set column 0} {$column < 9} {incr column} {
+for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
     set x [expr {2.0 + 12.6 * $column}]
+    set dummy [expr {[lindex $rows 0 $column] eq "D"}]
     foreach legs $rows y $row_y {
         set leg [lindex $legs $column]
         mirror_rect hvpdiff $x $y [expr {$x + 11.6}] [expr {$y + 2.0}]
         foreach offset {0.25 8.8 11.35} {
             mirror_rect hvpdc [expr {$x + $offset - 0.08}] [expr {$y + 0.2}] [expr {$x + $offset + 0.08}] [expr {$y + 1.8}]
             mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$y + 0.15}] [expr {$x + $offset + 0.15}] [expr {$y + 1.85}]
+        }
+        if {$dummy} {
+            continue
         }
 
         # inner node and leg output down or up to their channel tracks
@@ -343,9 +347,17 @@ for {set column 0} {$column < 9} {incr column} {
     mirror_rect poly [expr {$x + 0.5}] 2.6 [expr {$x + 8.5}] 16.5
     mirror_rect poly [expr {$x + 9.1}] 2.6 [expr {$x + 11.1}] 16.5
     mirror_rect pc [expr {$x + 1.0}] 16.12 [expr {$x + 8.0}] 16.28
+    mirror_rect pc [expr {$x + 9.3}] 16.12 [expr {$x + 10.9}] 16.28
+    if {$dummy} {
+        # every terminal on VDD
+        mirror_rect metal1 [expr {$x + 8.65}] 0.7 [expr {$x + 8.95}] [expr {$well_y - 0.7}]
+        mirror_rect metal1 [expr {$x + 11.2}] 0.7 [expr {$x + 11.5}] [expr {$well_y - 0.7}]
+        mirror_rect metal1 [expr {$x + 0.1}] 16.05 [expr {$x + 8.1}] 16.95
+        mirror_rect metal1 [expr {$x + 8.65}] 16.05 [expr {$x + 11.5}] 17.85
+        continue
+    }
     mirror_rect metal1 [expr {$x + 0.9}] 16.05 [expr {$x + 8.1}] 16.95
     mirror_rect via1 [expr {$x + 1.0}] 16.6 [expr {$x + 8.0}] 16.8
-    mirror_rect pc [expr {$x + 9.3}] 16.12 [expr {$x + 10.9}] 16.28
     mirror_rect metal1 [expr {$x + 9.2}] 16.05 [expr {$x + 11.0}] 17.85
     mirror_rect via1 [expr {$x + 9.3}] 17.5 [expr {$x + 10.9}] 17.7
 }
@@ -356,8 +368,11 @@ foreach net [dict keys $tracks] {
     mirror_rect metal2 1.5 [expr {$y - 0.18}] [expr {$well_x - 1.5}] [expr {$y + 0.18}]
 }
 
-# legs down to the channel
-foreach {net x track} [list VA 5.0 $track_va VB 17.0 $track_vb VPTAT 29.0 $track_vptat] {
+# legs down to the channel, clear of the resistor risers
+set drop_va 28.0
+set drop_vb 40.0
+set drop_vptat 52.0
+foreach {net x track} [list VA $drop_va $track_va VB $drop_vb $track_vb VPTAT $drop_vptat $track_vptat] {
     set x [expr {$mirror_x + $x}]
     set y [expr {$mirror_y + [track_y $net]}]
     via 2 $x $y
@@ -370,20 +385,20 @@ proc track {net y x1 x2} {
     rect metal4 [expr {$x1 - 0.5}] [expr {$y - 0.5}] [expr {$x2 + 0.5}] [expr {$y + 0.5}]
 }
 track q2 $track_q2 [expr {$array_x + $pitch - 1.5}] [lindex $r1_ends 1]
-track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [expr {$mirror_x + 5.0}]
-track VB $track_vb [lindex $r1_ends 0] [expr {$mirror_x + 17.0}]
-track VPTAT $track_vptat [lindex $r2_ends 0] [expr {$mirror_x + 29.0}]
+track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [expr {$mirror_x + $drop_va}]
+track VB $track_vb [lindex $r1_ends 0] [expr {$mirror_x + $drop_vb}]
+track VPTAT $track_vptat [lindex $r2_ends 0] [expr {$mirror_x + $drop_vptat}]
 track r2 $track_r2 $trim_x [lindex $r2_ends 1]
 
 # ports and probed nets
 tag q2 metal4 100.0 $track_q2
 tag VA metal4 100.0 $track_va
-tag VB metal4 [expr {$mirror_x + 17.0}] $track_vb
-tag VPTAT metal4 [expr {$mirror_x + 29.0}] $track_vptat
-tag PG metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + 16.7}]
-tag PCAS metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + 17.6}]
-tag IBIAS metal2 [expr {$mirror_x + 60.0}] [expr {$mirror_y + [track_y IBIAS]}]
-tag VDD metal1 [expr {$mirror_x + 60.0}] [expr {$mirror_y + $well_y - 0.95}]
+tag VB metal4 [expr {$mirror_x + $drop_vb - 3.0}] $track_vb
+tag VPTAT metal4 [expr {$mirror_x + $drop_vptat - 3.0}] $track_vptat
+tag PG metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 16.7}]
+tag PCAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 17.6}]
+tag IBIAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + [track_y IBIAS]}]
+tag VDD metal1 [expr {$mirror_x + 14.85}] [expr {$mirror_y + 9.0}]
 
 cd $build
 save ptat
