@@ -65,7 +65,6 @@ set track_vb 226.0
 set track_vptat 228.0
 set track_r2 230.0
 set channel_left 1.0
-set channel_right 366.0
 
 proc substrate_ties {x y} {
     # the kit cell's ring carries no contacts; tie it on all four sides
@@ -133,22 +132,23 @@ for {set i 1} {$i < $units - 1} {incr i} {
     }
 }
 
-# resistor strips, interdigitated about the block centre: R1 52 x 204.62 um, R2 84 x 202.21 um,
-# RM 64 x 201.56 um, each within 0.01 % of the schematic's length
+# resistor strips as tall as the array and the mirror, interdigitated about the block centre:
+# R1 44 x 241.82 um, R2 70 x 242.66 um, RM 54 x 238.89 um, each within 0.01 % of the schematic's length
 set strip_pitch 0.68
 set strip_x 226.5
-set strip_y 112.0
-set lengths {R1 204.62 R2 202.21 RM 201.56}
-set halves {R1 26 R2 42 RM 32}
+set strip_y 127.2
+set lengths {R1 241.82 R2 242.66 RM 238.89}
+set halves {R1 22 R2 35 RM 27}
+set half_count [tcl::mathop::+ {*}[dict values $halves]]
 
 # first half by largest remainder, second half its mirror image
 set order {}
 set placed {R1 0 R2 0 RM 0}
-for {set k 1} {$k <= 100} {incr k} {
+for {set k 1} {$k <= $half_count} {incr k} {
     set best ""
     set lead -1e9
     foreach name {R1 R2 RM} {
-        set due [expr {[dict get $halves $name] * $k / 100.0 - [dict get $placed $name]}]
+        set due [expr {[dict get $halves $name] * $k / double($half_count) - [dict get $placed $name]}]
         if {$due > $lead} {
             set lead $due
             set best $name
@@ -159,10 +159,10 @@ for {set k 1} {$k <= 100} {incr k} {
 }
 set order [concat dummy dummy $order [lreverse $order] dummy dummy]
 
-set top_track {R1 215.2 R2 216.0 RM 216.8}
-set bottom_track {R1 8.8 R2 8.0 RM 7.2}
-set terminal_y 217.8
-set longest 204.62
+set top_track {R1 249.4 R2 250.2 RM 251.0}
+set bottom_track {R1 5.0 R2 4.2 RM 3.4}
+set terminal_y 252.0
+set longest 242.66
 
 proc head_stub {x from to} {
     if {$from > $to} {
@@ -230,7 +230,9 @@ foreach name {R1 R2 RM} {
 }
 
 proc riser {x from to} {
-    rect metal3 [expr {$x - 0.18}] [expr {$from - 0.2}] [expr {$x + 0.18}] [expr {$to + 0.2}]
+    set low [expr {min($from, $to) - 0.2}]
+    set high [expr {max($from, $to) + 0.2}]
+    rect metal3 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
     via 3 $x $to
 }
 
@@ -245,13 +247,14 @@ riser $last $terminal_y $track_r2
 set r2_ends [list $first $last]
 lassign [dict get $ends RM] first last
 riser $first $terminal_y $track_va
-rect metal3 [expr {$last - 0.18}] [expr {$terminal_y - 0.2}] [expr {$last + 0.18}] 220.0
-tag VAM metal3 $last 219.5
+rect metal3 [expr {$last - 0.18}] [expr {$terminal_y - 2.2}] [expr {$last + 0.18}] $terminal_y
+tag VAM metal3 $last [expr {$terminal_y - 1.5}]
 set rm_ends [list $first $last]
 
 # R2T: the rppd trim segment of R2, from r2 down to VSS beside the array
 set trim_x 223.5
 set trim_top 213.5
+set trim_terminal 217.8
 set trim_bottom [expr {$trim_top - 28.3}]
 rect pres [expr {$trim_x - 0.25}] $trim_bottom [expr {$trim_x + 0.25}] $trim_top
 rect poly [expr {$trim_x - 0.25}] $trim_top [expr {$trim_x + 0.25}] [expr {$trim_top + 0.43}]
@@ -266,17 +269,17 @@ set hint [list [expr {$trim_x - 0.43}] [expr {$trim_bottom - 0.61}] [expr {$trim
 units microns
 property MASKHINTS_EXTBLOCK $hint
 
-head_stub $trim_x [expr {$trim_top + 0.18}] $terminal_y
-via 1 $trim_x $terminal_y
-via 2 $trim_x $terminal_y
-riser $trim_x $terminal_y $track_r2
+head_stub $trim_x [expr {$trim_top + 0.18}] $trim_terminal
+via 1 $trim_x $trim_terminal
+via 2 $trim_x $trim_terminal
+riser $trim_x $trim_terminal $track_r2
 set y [expr {$trim_bottom - 0.28}]
 rect metal1 220.1 [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
 via 1 220.3 $y
 
 # cascoded PMOS mirror: two rows of stacked units, legs A : B : O : I = 8 : 1 : 8 : 1 placed about
 # the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip, dummy columns at the ends
-set mirror_x 222.0
+set mirror_x 41.75
 set mirror_y 232.5
 set rows {{D A O A O B O A O A D} {D A O A O I O A O A D}}
 set row_y {3.0 13.0}
@@ -368,10 +371,10 @@ foreach net [dict keys $tracks] {
     mirror_rect metal2 1.5 [expr {$y - 0.18}] [expr {$well_x - 1.5}] [expr {$y + 0.18}]
 }
 
-# legs down to the channel, clear of the resistor risers
+# legs down to the channel, halfway between the array's column lines
 set drop_va 28.0
-set drop_vb 40.0
-set drop_vptat 52.0
+set drop_vb 43.0
+set drop_vptat 58.0
 foreach {net x track} [list VA $drop_va $track_va VB $drop_vb $track_vb VPTAT $drop_vptat $track_vptat] {
     set x [expr {$mirror_x + $x}]
     set y [expr {$mirror_y + [track_y $net]}]
@@ -385,16 +388,16 @@ proc track {net y x1 x2} {
     rect metal4 [expr {$x1 - 0.5}] [expr {$y - 0.5}] [expr {$x2 + 0.5}] [expr {$y + 0.5}]
 }
 track q2 $track_q2 [expr {$array_x + $pitch - 1.5}] [lindex $r1_ends 1]
-track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [expr {$mirror_x + $drop_va}]
-track VB $track_vb [lindex $r1_ends 0] [expr {$mirror_x + $drop_vb}]
-track VPTAT $track_vptat [lindex $r2_ends 0] [expr {$mirror_x + $drop_vptat}]
+track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [lindex $rm_ends 0]
+track VB $track_vb [expr {$mirror_x + $drop_vb}] [lindex $r1_ends 0]
+track VPTAT $track_vptat [expr {$mirror_x + $drop_vptat}] [lindex $r2_ends 0]
 track r2 $track_r2 $trim_x [lindex $r2_ends 1]
 
 # ports and probed nets
 tag q2 metal4 100.0 $track_q2
 tag VA metal4 100.0 $track_va
-tag VB metal4 [expr {$mirror_x + $drop_vb - 3.0}] $track_vb
-tag VPTAT metal4 [expr {$mirror_x + $drop_vptat - 3.0}] $track_vptat
+tag VB metal4 [expr {$mirror_x + $drop_vb + 3.0}] $track_vb
+tag VPTAT metal4 [expr {$mirror_x + $drop_vptat + 3.0}] $track_vptat
 tag PG metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 16.7}]
 tag PCAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 17.6}]
 tag IBIAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + [track_y IBIAS]}]
