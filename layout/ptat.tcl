@@ -132,12 +132,14 @@ for {set i 1} {$i < $units - 1} {incr i} {
     }
 }
 
-# resistor strips as tall as the array and the mirror, interdigitated about the block centre:
-# R1 44 x 241.82 um, R2 70 x 242.66 um, RM 54 x 238.89 um, each within 0.01 % of the schematic's length
+# resistor strips as tall as the array and the mirror, interdigitated about the block centre.
+# Each strip adds two contacted ends (9 ohm each in the kit's model, 1.337 um of strip), so every
+# resistor is drawn shorter by the ends its extra strips add, to keep the schematic's resistance:
+# R1 44 x 240.51 um, R2 70 x 241.34 um, RM 54 x 237.58 um.
 set strip_pitch 0.68
 set strip_x 226.5
 set strip_y 127.2
-set lengths {R1 241.82 R2 242.66 RM 238.89}
+set lengths {R1 240.51 R2 241.34 RM 237.58}
 set halves {R1 22 R2 35 RM 27}
 set half_count [tcl::mathop::+ {*}[dict values $halves]]
 
@@ -162,7 +164,7 @@ set order [concat dummy dummy $order [lreverse $order] dummy dummy]
 set top_track {R1 249.4 R2 250.2 RM 251.0}
 set bottom_track {R1 5.0 R2 4.2 RM 3.4}
 set terminal_y 252.0
-set longest 242.66
+set longest 241.34
 
 proc head_stub {x from to} {
     if {$from > $to} {
