@@ -1,5 +1,4 @@
-# ptat core: npn13G2 array, rsil strips and the cascoded PMOS mirror
-# run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/ptat.tcl
+# run from the project root with the kit's magicrc (make layout)
 
 set pdk $env(PDK_ROOT)/ihp-sg13g2
 set build build/layout
@@ -9,6 +8,9 @@ drc off
 locking disable
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# mask hints are given in microns
+units microns
 
 proc um {value} {
     return [format %.3fum $value]
@@ -49,7 +51,7 @@ foreach type {gemitterc nemitter pbasec pbase} {
 rect metal1 -0.925 -1.26 0.925 1.25
 
 load ptat
-box 0 0 0 0
+box values 0 0 0 0
 
 # npn13G2 array: 27 x 27 units in 9 x 9 tiles of 3 x 3, Q1 at each tile centre,
 # inside a ring of dummies
@@ -64,7 +66,10 @@ set track_va 224.0
 set track_vb 226.0
 set track_vptat 228.0
 set track_r2 230.0
-set channel_left 1.0
+
+# VSS bars left and right of the array
+set vss_left 1.0
+set vss_right 221.0
 
 proc substrate_ties {x y} {
     # the kit cell's ring carries no contacts; tie it on all four sides
@@ -112,12 +117,12 @@ for {set i 0} {$i < $units} {incr i} {
 
     # emitters and ties on metal2 rows
     set y [expr {$array_y + $i * $pitch}]
-    rect metal2 $channel_left [expr {$y - 0.785}] 221.0 [expr {$y + 0.77}]
+    rect metal2 $vss_left [expr {$y - 0.785}] $vss_right [expr {$y + 0.77}]
 }
 set array_top [expr {$array_y + ($units - 1) * $pitch}]
-rect metal2 1.0 [expr {$array_y - 0.785}] 2.4 [expr {$array_top + 0.77}]
-rect metal2 219.6 [expr {$array_y - 0.785}] 221.0 [expr {$array_top + 0.77}]
-tag VSS metal2 1.7 [expr {$array_y + 100.0}]
+rect metal2 $vss_left [expr {$array_y - 0.785}] [expr {$vss_left + 1.4}] [expr {$array_top + 0.77}]
+rect metal2 [expr {$vss_right - 1.4}] [expr {$array_y - 0.785}] $vss_right [expr {$array_top + 0.77}]
+tag VSS metal2 [expr {$vss_left + 0.7}] [expr {$array_y + 100.0}]
 
 # metal3 column lines up to the channel
 for {set i 1} {$i < $units - 1} {incr i} {
@@ -133,9 +138,8 @@ for {set i 1} {$i < $units - 1} {incr i} {
 }
 
 # resistor strips as tall as the array and the mirror, interdigitated about the block centre.
-# Each strip adds two contacted ends (9 ohm each in the kit's model, 1.337 um of strip), so every
-# resistor is drawn shorter by the ends its extra strips add, to keep the schematic's resistance:
-# R1 44 x 240.51 um, R2 70 x 241.34 um, RM 54 x 237.58 um.
+# Each strip beyond the first adds two contacted ends (9 ohm each in the kit's model, 1.337 um of
+# strip), so the strips are that much shorter and each chain keeps the schematic's resistance.
 set strip_pitch 0.68
 set strip_x 226.5
 set strip_y 127.2
@@ -180,7 +184,7 @@ foreach name $order {
     set x [expr {$strip_x + $p * $strip_pitch}]
     incr p
     if {$name eq "dummy"} {
-        # plain poly dummies, which are no resistors
+        # plain poly: no resistor marker, so no device
         set half [expr {$longest / 2 + 0.35}]
         rect poly [expr {$x - 0.25}] [expr {$strip_y - $half}] [expr {$x + 0.25}] [expr {$strip_y + $half}]
         continue
@@ -268,7 +272,6 @@ rect metal1 [expr {$trim_x - 0.23}] [expr {$trim_bottom - 0.385}] [expr {$trim_x
 
 # Magic writes no EXTBlock over rppd; a mask hint puts it in (0.18 um beyond the poly)
 set hint [list [expr {$trim_x - 0.43}] [expr {$trim_bottom - 0.61}] [expr {$trim_x + 0.43}] [expr {$trim_top + 0.61}]]
-units microns
 property MASKHINTS_EXTBLOCK $hint
 
 head_stub $trim_x [expr {$trim_top + 0.18}] $trim_terminal
@@ -276,8 +279,8 @@ via 1 $trim_x $trim_terminal
 via 2 $trim_x $trim_terminal
 riser $trim_x $trim_terminal $track_r2
 set y [expr {$trim_bottom - 0.28}]
-rect metal1 220.1 [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
-via 1 220.3 $y
+rect metal1 [expr {$vss_right - 0.9}] [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
+via 1 [expr {$vss_right - 0.7}] $y
 
 # cascoded PMOS mirror: two rows of stacked units, legs A : B : O : I = 8 : 1 : 8 : 1 placed about
 # the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip, dummy columns at the ends
