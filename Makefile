@@ -40,7 +40,7 @@ layout: build/layout/ptat.gds
 build/layout/ptat.gds: layout/ptat.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/ptat.log 2>&1 </dev/null
-	@grep -q "^ptat written" build/layout/ptat.log || { echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
+	@grep -q "^ptat written" build/layout/ptat.log || { rm -f $@; echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
 
 # two of the kit's rules measured on the built GDS, beside signoff's DRC
 rules: layout

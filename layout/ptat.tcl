@@ -138,8 +138,8 @@ for {set i 1} {$i < $units - 1} {incr i} {
 }
 
 # resistor strips as tall as the array and the mirror, interdigitated about the block centre.
-# Each strip beyond the first adds two contacted ends (9 ohm each in the kit's model, 1.337 um of
-# strip), so the strips are that much shorter and each chain keeps the schematic's resistance.
+# Each strip beyond the first adds two contacted ends (9 ohm each in the kit's model, together
+# 1.337 um of strip), so each chain is that much shorter and keeps the schematic's resistance.
 set strip_pitch 0.68
 set strip_x 226.5
 set strip_y 127.2
