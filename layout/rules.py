@@ -1,5 +1,3 @@
-"""Measure two of the kit's rules on a GDS: latch-up tie distance (LU.b) and spacing beside wide lines."""
-
 import sys
 from pathlib import Path
 
@@ -8,6 +6,7 @@ import numpy as np
 
 ACTIV, PSD, NWELL, CONT, GATPOLY = (1, 0), (14, 0), (31, 0), (6, 0), (5, 0)
 
+# um: the LU.b limit, the window searched first for ties, the step along an N+ outline
 TIE_REACH = 20.0
 SEARCH = 25.0
 STEP = 0.25
