@@ -236,6 +236,7 @@ The first mirror failed TGO.e and TGO.f twice each. Magic's thick-oxide layer le
 between the tie ring and the rows of devices. A mask hint (``MASKHINTS_THKOX``) now makes the whole
 block one ThickGateOx region.
 
-Magic reports 2,916 "parent and child disagree on CIF" warnings on pSD when the GDS is written,
-where the script's substrate contacts overlap the kit cell's ring. The written pSD passes the deck,
-so the warnings are left as they are.
+When the GDS is written, Magic logs "2916 problems occurred", each a feedback entry "CIF error in
+cell ptat, layer PSD: parent and child disagree on CIF". They lie where the script's substrate
+contacts overlap the kit cell's ring. The pSD that Magic writes there passes the deck, so they are
+left as they are.
