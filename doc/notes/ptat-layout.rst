@@ -204,9 +204,9 @@ as a cross-check of the deck:
 .. list-table::
    :header-rows: 1
 
-   * - rule
+   * - check
      - worst figure
-     - rule
+     - limit
    * - LU.b, N+ outside NWell to a substrate tie
      - 2.10 um
      - at most 20 um
@@ -223,7 +223,7 @@ as a cross-check of the deck:
      - no such line
      - 0.6 um, 5 um
 
-The deck's own LU.b only covers N+ of transistors, of which the cell has none.
+The deck's own LU.b only covers the N+ diffusion of NMOS transistors, of which the cell has none.
 
 Design failures met
 -------------------
@@ -232,7 +232,7 @@ R2T was no device at first. Magic writes no EXTBlock (111/0) over an rppd body, 
 rppd and left r2 open. The script now adds EXTBlock 0.18 um beyond R2T's poly as a mask hint
 (``MASKHINTS_EXTBLOCK``), which Magic writes into the GDS.
 
-The first mirror failed TGO.e and TGO.f twice each. Magic's thick-oxide layer left 0.3 um slivers
+The first mirror failed TGO.e and TGO.f in the kit's deck (two of each). Magic's thick-oxide layer left 0.3 um slivers
 between the tie ring and the rows of devices. A mask hint (``MASKHINTS_THKOX``) now makes the whole
 block one ThickGateOx region.
 
