@@ -282,29 +282,50 @@ set y [expr {$trim_bottom - 0.28}]
 rect metal1 [expr {$vss_right - 0.9}] [expr {$y - 0.15}] [expr {$trim_x + 0.15}] [expr {$y + 0.15}]
 via 1 [expr {$vss_right - 0.7}] $y
 
-# cascoded PMOS mirror: two rows of stacked units, legs A : B : O : I = 8 : 1 : 8 : 1 placed about
-# the centre, each mirror unit (2u/8u) with its cascode (2u/2u) on the same strip, dummy columns at the ends
-set mirror_x 41.75
+# cascoded PMOS mirror: eleven strips, each a left and a right unit on a shared source, legs
+# A : B : O : I = 8 : 1 : 8 : 1 placed about the centre, dummy strips at both ends
+set mirror_x 23.8
 set mirror_y 232.5
-set rows {{D A O A O B O A O A D} {D A O A O I O A O A D}}
-set row_y {3.0 13.0}
-set tracks {a 0 o 1 b 2 VB 3 VA 4 VPTAT 5 i 6 IBIAS 7}
-set inner {A a O o B b I i}
+set columns {left {D A O A O I O A O A D} right {D A O A O B O A O A D}}
+set side_sign {left -1 right 1}
+set first_strip 2.1
+set strip_step 12.3
+set well_x 174.4
+set well_y 137.2
+set mid [expr {$well_x / 2}]
+set inner {A a O o}
 set output {A VA O VPTAT B VB I IBIAS}
+
+# metal3 tracks over the gates, as distances from the centre; the spare track carries VB or IBIAS
+set lanes {a 78.0 o 76.8 VA 75.6 VPTAT 74.4 spare 73.2 PG 72.0 PCAS 84.05}
 
 proc mirror_rect {type x1 y1 x2 y2} {
     global mirror_x mirror_y
     rect $type [expr {$mirror_x + $x1}] [expr {$mirror_y + $y1}] [expr {$mirror_x + $x2}] [expr {$mirror_y + $y2}]
 }
 
-proc track_y {net} {
-    global tracks
-    return [expr {5.55 + 0.9 * [dict get $tracks $net]}]
+# x given as distances from the centre on one side
+proc half_rect {type sign x1 y1 x2 y2} {
+    global mid
+    set a [expr {$mid + $sign * $x1}]
+    set b [expr {$mid + $sign * $x2}]
+    mirror_rect $type [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+proc half_via {level sign x y} {
+    global mirror_x mirror_y mid
+    via $level [expr {$mirror_x + $mid + $sign * $x}] [expr {$mirror_y + $y}]
+}
+
+proc lane {net sign} {
+    global lanes
+    if {$net in {VB IBIAS}} {
+        set net spare
+    }
+    return [expr {$sign * [dict get $lanes $net]}]
 }
 
 # well and its tie ring on VDD
-set well_x 142.6
-set well_y 21.2
 mirror_rect nwell 0 0 $well_x $well_y
 foreach {x1 y1 x2 y2} [list 0.7 0.7 [expr {$well_x - 0.7}] 1.2 \
                             0.7 [expr {$well_y - 1.2}] [expr {$well_x - 0.7}] [expr {$well_y - 0.7}] \
@@ -318,73 +339,94 @@ mirror_rect hvnsc 1.0 [expr {$well_y - 1.03}] [expr {$well_x - 1.0}] [expr {$wel
 mirror_rect hvnsc 0.87 1.0 1.03 [expr {$well_y - 1.0}]
 mirror_rect hvnsc [expr {$well_x - 1.03}] 1.0 [expr {$well_x - 0.87}] [expr {$well_y - 1.0}]
 
-# one thick-oxide region over the whole block; Magic leaves slivers between the ring and the rows
+# one thick-oxide region over the whole block; Magic leaves slivers between the ring and the strips
 set hint [list [expr {$mirror_x + 0.43}] [expr {$mirror_y + 0.43}] [expr {$mirror_x + $well_x - 0.43}] [expr {$mirror_y + $well_y - 0.43}]]
 property MASKHINTS_THKOX $hint
 
-for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
-    set x [expr {2.0 + 12.6 * $column}]
-    set dummy [expr {[lindex $rows 0 $column] eq "D"}]
-    foreach legs $rows y $row_y {
-        set leg [lindex $legs $column]
-        mirror_rect hvpdiff $x $y [expr {$x + 11.6}] [expr {$y + 2.0}]
-        foreach offset {0.25 8.8 11.35} {
-            mirror_rect hvpdc [expr {$x + $offset - 0.08}] [expr {$y + 0.2}] [expr {$x + $offset + 0.08}] [expr {$y + 1.8}]
-            mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$y + 0.15}] [expr {$x + $offset + 0.15}] [expr {$y + 1.85}]
-        }
-        if {$dummy} {
+# the strip's sources and every tie on one metal1 spine
+mirror_rect metal1 [expr {$mid - 0.15}] 0.7 [expr {$mid + 0.15}] [expr {$well_y - 0.7}]
+
+# unit along x from the centre: source contact, PG gate 0.25 to 80.25 (80 um), inner node contact,
+# then a 2 um neck for the PCAS gate (2u/2u) and the leg output contact
+for {set strip 0} {$strip < 11} {incr strip} {
+    set y [expr {$first_strip + $strip * $strip_step}]
+    set top [expr {$y + 10.0}]
+    mirror_rect hvpdc [expr {$mid - 0.08}] [expr {$y + 0.2}] [expr {$mid + 0.08}] [expr {$y + 9.8}]
+
+    # a tie row in the gap above every strip except the last, whose gap holds the ring
+    if {$strip < 10} {
+        mirror_rect hvnsd 0.7 [expr {$top + 0.9}] [expr {$well_x - 0.7}] [expr {$top + 1.4}]
+        mirror_rect metal1 0.7 [expr {$top + 0.9}] [expr {$well_x - 0.7}] [expr {$top + 1.4}]
+        mirror_rect hvnsc 1.0 [expr {$top + 1.07}] [expr {$well_x - 1.0}] [expr {$top + 1.23}]
+    }
+
+    foreach side {left right} {
+        set sign [dict get $side_sign $side]
+        set leg [lindex [dict get $columns $side] $strip]
+
+        half_rect hvpdiff $sign 0 $y 80.95 $top
+        half_rect hvpdiff $sign 80.95 [expr {$y + 4.0}] 83.85 [expr {$y + 6.0}]
+        half_rect poly $sign 0.25 [expr {$y - 0.4}] 80.25 [expr {$top + 0.6}]
+        half_rect poly $sign 81.35 [expr {$y + 3.6}] 83.35 [expr {$top + 0.6}]
+        half_rect poly $sign 81.35 $top 84.5 [expr {$top + 0.6}]
+        half_rect hvpdc $sign 80.47 [expr {$y + 0.2}] 80.63 [expr {$y + 9.8}]
+        half_rect metal1 $sign 80.4 [expr {$y + 0.15}] 80.7 [expr {$y + 9.85}]
+        half_rect hvpdc $sign 83.52 [expr {$y + 4.2}] 83.68 [expr {$y + 5.8}]
+        half_rect metal1 $sign 83.45 [expr {$y + 4.15}] 83.75 [expr {$y + 5.85}]
+
+        # gate contacts on flaps above the strip
+        half_rect pc $sign 1.0 [expr {$top + 0.25}] 70.0 [expr {$top + 0.41}]
+        half_rect pc $sign 81.5 [expr {$top + 0.25}] 82.6 [expr {$top + 0.41}]
+        if {$leg eq "D"} {
+            # every terminal on VDD: a bar to the spine, the gate contacts onto the tie row above
+            half_rect metal1 $sign 0 [expr {$y + 4.6}] 83.75 [expr {$y + 5.4}]
+            half_rect metal1 $sign 0.5 [expr {$top + 0.18}] 79.8 [expr {$top + 1.4}]
+            half_rect metal1 $sign 81.4 [expr {$top + 0.18}] 84.45 [expr {$top + 1.4}]
             continue
         }
+        half_rect metal1 $sign 0.5 [expr {$top + 0.18}] 79.8 [expr {$top + 0.48}]
+        half_rect metal1 $sign 81.4 [expr {$top + 0.18}] 84.45 [expr {$top + 0.48}]
+        foreach net {PG PCAS} {
+            set x [expr {abs([lane $net $sign])}]
+            half_via 1 $sign $x [expr {$top + 0.33}]
+            half_via 2 $sign $x [expr {$top + 0.33}]
+        }
 
-        # inner node and leg output down or up to their channel tracks
-        foreach offset {8.8 11.35} net [list [dict get $inner $leg] [dict get $output $leg]] {
-            set track [track_y $net]
-            if {$y < $track} {
-                mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$y + 1.0}] [expr {$x + $offset + 0.15}] [expr {$track + 0.2}]
-            } else {
-                mirror_rect metal1 [expr {$x + $offset - 0.15}] [expr {$track - 0.2}] [expr {$x + $offset + 0.15}] [expr {$y + 1.0}]
-            }
-            via 1 [expr {$mirror_x + $x + $offset}] [expr {$mirror_y + $track}]
+        # inner node (not for the single B and I units) and leg output over to their tracks
+        set stubs [list 83.6 [expr {$y + 5.0}] [dict get $output $leg]]
+        if {[dict exists $inner $leg]} {
+            lappend stubs 80.55 [expr {$y + 7.5}] [dict get $inner $leg]
+        }
+        foreach {x stub net} $stubs {
+            set track [expr {abs([lane $net $sign])}]
+            half_via 1 $sign $x $stub
+            half_rect metal2 $sign [expr {$track - 0.2}] [expr {$stub - 0.2}] [expr {$x + 0.2}] [expr {$stub + 0.2}]
+            half_via 2 $sign $track $stub
         }
     }
+}
 
-    # sources to the ring
-    mirror_rect metal1 [expr {$x + 0.1}] 0.7 [expr {$x + 0.4}] [expr {$well_y - 0.7}]
-
-    # gates run through both rows; PG (8 um) then PCAS (2 um)
-    mirror_rect poly [expr {$x + 0.5}] 2.6 [expr {$x + 8.5}] 16.5
-    mirror_rect poly [expr {$x + 9.1}] 2.6 [expr {$x + 11.1}] 16.5
-    mirror_rect pc [expr {$x + 1.0}] 16.12 [expr {$x + 8.0}] 16.28
-    mirror_rect pc [expr {$x + 9.3}] 16.12 [expr {$x + 10.9}] 16.28
-    if {$dummy} {
-        # every terminal on VDD
-        mirror_rect metal1 [expr {$x + 8.65}] 0.7 [expr {$x + 8.95}] [expr {$well_y - 0.7}]
-        mirror_rect metal1 [expr {$x + 11.2}] 0.7 [expr {$x + 11.5}] [expr {$well_y - 0.7}]
-        mirror_rect metal1 [expr {$x + 0.1}] 16.05 [expr {$x + 8.1}] 16.95
-        mirror_rect metal1 [expr {$x + 8.65}] 16.05 [expr {$x + 11.5}] 17.85
-        continue
+foreach side {left right} {
+    set sign [dict get $side_sign $side]
+    foreach x [dict values $lanes] {
+        half_rect metal3 $sign [expr {$x - 0.18}] 0.7 [expr {$x + 0.18}] [expr {$well_y - 0.7}]
     }
-    mirror_rect metal1 [expr {$x + 0.9}] 16.05 [expr {$x + 8.1}] 16.95
-    mirror_rect via1 [expr {$x + 1.0}] 16.6 [expr {$x + 8.0}] 16.8
-    mirror_rect metal1 [expr {$x + 9.2}] 16.05 [expr {$x + 11.0}] 17.85
-    mirror_rect via1 [expr {$x + 9.3}] 17.5 [expr {$x + 10.9}] 17.7
-}
-mirror_rect metal2 1.5 16.45 [expr {$well_x - 1.5}] 16.95
-mirror_rect metal2 1.5 17.35 [expr {$well_x - 1.5}] 17.85
-foreach net [dict keys $tracks] {
-    set y [track_y $net]
-    mirror_rect metal2 1.5 [expr {$y - 0.18}] [expr {$well_x - 1.5}] [expr {$y + 0.18}]
 }
 
-# legs down to the channel, halfway between the array's column lines
-set drop_va 28.0
-set drop_vb 43.0
-set drop_vptat 58.0
-foreach {net x track} [list VA $drop_va $track_va VB $drop_vb $track_vb VPTAT $drop_vptat $track_vptat] {
-    set x [expr {$mirror_x + $x}]
-    set y [expr {$mirror_y + [track_y $net]}]
-    via 2 $x $y
-    rect metal3 [expr {$x - 0.18}] [expr {$track - 0.2}] [expr {$x + 0.18}] $y
+# metal4 joins the two halves
+set joins {PG 3.0 PCAS 4.5 a 6.0 o 7.5 VA 9.0 VPTAT 10.5}
+foreach {net y} $joins {
+    set x [dict get $lanes $net]
+    half_via 3 -1 $x $y
+    half_via 3 1 $x $y
+    mirror_rect metal4 [expr {$mid - $x - 0.25}] [expr {$y - 0.25}] [expr {$mid + $x + 0.25}] [expr {$y + 0.25}]
+}
+
+# legs down to the channel from the right half, clear of the array's VA column lines
+foreach {net track} [list VA $track_va VB $track_vb VPTAT $track_vptat] {
+    set x [expr {$mirror_x + $mid + [lane $net 1]}]
+    dict set drop $net $x
+    rect metal3 [expr {$x - 0.18}] [expr {$track - 0.2}] [expr {$x + 0.18}] [expr {$mirror_y + 1.0}]
     via 3 $x $track
 }
 
@@ -394,19 +436,19 @@ proc track {net y x1 x2} {
 }
 track q2 $track_q2 [expr {$array_x + $pitch - 1.5}] [lindex $r1_ends 1]
 track VA $track_va [expr {$array_x + 2 * $pitch + 1.5}] [lindex $rm_ends 0]
-track VB $track_vb [expr {$mirror_x + $drop_vb}] [lindex $r1_ends 0]
-track VPTAT $track_vptat [expr {$mirror_x + $drop_vptat}] [lindex $r2_ends 0]
+track VB $track_vb [dict get $drop VB] [lindex $r1_ends 0]
+track VPTAT $track_vptat [dict get $drop VPTAT] [lindex $r2_ends 0]
 track r2 $track_r2 $trim_x [lindex $r2_ends 1]
 
 # ports and probed nets
 tag q2 metal4 100.0 $track_q2
 tag VA metal4 100.0 $track_va
-tag VB metal4 [expr {$mirror_x + $drop_vb + 3.0}] $track_vb
-tag VPTAT metal4 [expr {$mirror_x + $drop_vptat + 3.0}] $track_vptat
-tag PG metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 16.7}]
-tag PCAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + 17.6}]
-tag IBIAS metal2 [expr {$mirror_x + 73.6}] [expr {$mirror_y + [track_y IBIAS]}]
-tag VDD metal1 [expr {$mirror_x + 14.85}] [expr {$mirror_y + 9.0}]
+tag VB metal4 [expr {[dict get $drop VB] + 3.0}] $track_vb
+tag VPTAT metal4 [expr {[dict get $drop VPTAT] + 3.0}] $track_vptat
+tag PG metal4 [expr {$mirror_x + $mid}] [expr {$mirror_y + 3.0}]
+tag PCAS metal4 [expr {$mirror_x + $mid}] [expr {$mirror_y + 4.5}]
+tag IBIAS metal3 [expr {$mirror_x + $mid + [lane IBIAS -1]}] [expr {$mirror_y + 20.0}]
+tag VDD metal1 [expr {$mirror_x + $mid}] [expr {$mirror_y + 1.0}]
 
 cd $build
 save ptat
