@@ -3,7 +3,7 @@ Drawn ptat core
 
 The ptat cell is drawn by one Magic script, ``layout/ptat.tcl``. ``make layout`` runs it in batch
 with the PDK's Magic technology and writes ``build/layout/ptat.gds`` (and ``ptat.mag``) in about
-4 s. The npn13G2 units are the kit's own cell from ``sg13g2_pr.gds``, read after
+5 s. The npn13G2 units are the kit's own cell from ``sg13g2_pr.gds``, read after
 ``gds readonly true`` so that the GDS keeps the kit's layers. Everything else is painted by the
 script.
 
@@ -12,7 +12,7 @@ script.
 Floorplan
 ---------
 
-The cell is 342.0 um by 250.9 um (85,800 um2).
+The cell is 342.0 um by 366.9 um (125,477 um2).
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,12 @@ The cell is 342.0 um by 250.9 um (85,800 um2).
      - y 221.5 to 230.5
      - Metal4 tracks q2, VA, VB, VPTAT and r2
    * - mirror
-     - x 41.8 to 184.4, y 232.5 to 253.7
+     - x 23.8 to 198.2, y 232.5 to 369.7
      - 18 cascoded PMOS units and 4 dummy units in one NWell with its tie ring
+
+The mirror is placed above the array rather than beside the resistor block. From there the legs drop
+5 to 10 um onto the channel tracks. Beside the resistor block, each leg would need about 120 um more
+of channel track.
 
 Bipolar array
 -------------
@@ -110,26 +114,36 @@ resistor marker, so they are not devices, and they float.
 Mirror
 ------
 
-The mirror has two rows of eleven columns. Each column holds a stacked unit in each row: one active
-strip with the PG gate (W/L 2u/8u) and the PCAS gate (2u/2u), so each cascode sits beside its
-mirror device and the node between them (a, b, o, i) is one contacted diffusion. The gates run
-through both rows as continuous poly stripes.
+The mirror is eleven strips of p-diffusion stacked at 12.3 um pitch. Each strip holds a left and a
+right unit, which share the source contact at the centre of the strip. From the centre outwards a
+unit has the PG gate (W/L 10u/80u, one straight gate 80 um along the strip), the contacted inner
+node (a, b, o or i), a 2 um neck with the PCAS gate (2u/2u) and the contact of the leg output. Each
+cascode is therefore in line with its mirror device, and the node between them is one contacted
+diffusion.
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - columns 0 to 10
-   * - upper
+   * - half
+     - strips 0 to 10, bottom to top
+   * - left
      - D A O A O I O A O A D
-   * - lower
+   * - right
      - D A O A O B O A O A D
 
-A and O are placed about the centre of the block and B and I take the centre column. The dummy
-columns (D) have every terminal on VDD. The LVS drops them as shorted dummies, and the extraction
-keeps them as eight devices that carry no current. The whole block is one ThickGateOx region inside
-an hv NWell tie ring with contacts all along it. Eight Metal2 tracks between the rows carry the
-inner nodes and the leg outputs. VA, VB and VPTAT drop on Metal3 to the channel.
+A and O are placed about the centre of the block, and I and B take the middle strip. The dummy
+strips (D) are the size of the units and have every terminal on VDD. The LVS drops them as shorted
+dummies, and the extraction keeps them as eight devices that carry no current.
+
+The gates of each unit are contacted on poly flaps in the gap above its strip. Every gap also holds
+an NWell tie row, so no P+ diffusion is more than about 6 um from a tie (LU.a allows 20 um). A
+Metal1 spine at the centre of the block joins the sources, the tie rows and the tie ring. The whole
+block is one ThickGateOx region inside the hv NWell.
+
+Metal2 stubs take the inner nodes and the leg outputs to Metal3 tracks over the gates, seven in each
+half (a, o, VA, VPTAT, VB or IBIAS, PG and PCAS). Metal4 lines across the block join the two halves'
+tracks of PG, PCAS, a, o, VA and VPTAT. VA, VB and VPTAT drop from the right half onto the channel at
+x 184.2 to 186.6, clear of the array's VA column lines.
 
 Ports and probed nets
 ---------------------
@@ -144,16 +158,16 @@ Every label is in the top cell.
      - where
    * - VDD
      - Metal1
-     - a mirror source strap
+     - the mirror's spine, on the lower side of its tie ring
    * - VSS
      - Metal2
      - left VSS bar of the array
    * - PG, PCAS
-     - Metal2
-     - gate lines of the mirror
+     - Metal4
+     - the lines that join the mirror's halves
    * - IBIAS
-     - Metal2
-     - IBIAS track of the mirror
+     - Metal3
+     - IBIAS track of the mirror's left half
    * - VB, VPTAT
      - Metal4
      - channel tracks
@@ -172,15 +186,48 @@ npn13G2 lines, each with ``nx=1`` (81 with base and collector on va, 648 on q2),
 ``grep -ci npn13g2`` and sorted by their nets. None of them is merged or carries ``m``. The units
 carry no ``selft=0``, which the schematic sets on every unit, so the extraction simulates each unit
 with the model's self-heating on. The extraction also holds 44 sg13_hv_pmos (8 of them the VDD
-dummies), 168 rsil, one rppd and 7,969 fF of wiring capacitance (q2 1.63 pF and va 0.37 pF of it).
+dummies, four of 10u/80u and four of 2u/2u), 168 rsil, one rppd and 9,578 fF of wiring capacitance
+(q2 1.63 pF and va 0.39 pF of it).
 Resistor bodies and the dummy poly strips are floating nodes, which signoff ties to ground through
 1e15 ohm.
+
+The wiring capacitance of the port nets, summed over the extraction's coupling capacitors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - largest part (fF)
+   * - PG
+     - 1,747
+     - 1,678 to VDD
+   * - PCAS
+     - 84.7
+     - 52.6 to VDD
+   * - VB
+     - 29.0
+     - 9.0 to VPTAT
+   * - VPTAT
+     - 65.4
+     - 24.9 to va
+   * - IBIAS
+     - 16.9
+     - 8.6 to PG
+   * - VAM
+     - 2.1
+     - 0.8 to q2
+
+The kit's Magic rules give poly area capacitance to every FET type too, so about 1.27 pF of PG's
+figure is the area of the 18 mirror gates (14,400 um2 at 87.4 aF/um2) counted as poly over the
+NWell. The device model already holds that gate capacitance, so a simulation of the extraction
+counts it twice.
 
 Checks
 ------
 
-Figures from ``signoff run signoff/ptat.toml -j 2`` on commit 4307edf (147 s wall), the layout
-built by ``make layout`` from the same commit:
+Figures from ``signoff run signoff/ptat.toml -j 2`` on commit cb75775 (25 min 16 s wall), the
+layout built by ``make layout`` from the same commit:
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +239,19 @@ built by ``make layout`` from the same commit:
    * - lvs (Magic and netgen)
      - 769 devices and 8 ports match
    * - pex
-     - 7,969 fF of wiring
+     - 9,578 fF of wiring
    * - hbt_junction (junction bench on the extraction)
-     - 0.679 V at tt, 0.771 V at ss_cold, 0.564 V at ff_hot (limit 1.5 V)
+     - 0.662 V at tt, 0.758 V at ss_cold, 0.543 V at ff_hot (limit 1.5 V)
    * - ptat.area_um2
-     - 85,802
+     - 125,477
+
+The ff_hot run of the junction bench took 1,429 s of the 30 minutes that a run may take. The
+previous drawing's extraction ran the same deck in 77 s. The time goes into the downward supply
+sweep. The same deck on this extraction with ``selft=0`` added to the 729 npn13G2 lines ended in
+41 s with the same 0.543 V. The previous drawing's extraction with only its mirror's W/L changed to
+10u/80u was still in the downward sweep after 3 minutes, when it was stopped. The slow run therefore
+comes from the self-heating that the extraction keeps together with the larger mirror, not from the
+drawing.
 
 ``make rules`` runs ``layout/rules.py``, which measures two of the kit's rules on the built GDS
 as a cross-check of the deck:
