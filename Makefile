@@ -33,7 +33,7 @@ crossings: netlists
 # the drawn ptat core; kit cells come in read-only, so the GDS keeps their layers
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout rules
+.PHONY: layout rules extract
 
 layout: build/layout/ptat.gds
 
@@ -41,6 +41,17 @@ build/layout/ptat.gds: layout/ptat.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/ptat.log 2>&1 </dev/null
 	@grep -q "^ptat written" build/layout/ptat.log || { rm -f $@; echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
+
+# Magic's extraction with selft=0 on each npn13G2 unit, as the schematic has it: with the model's
+# self-heating the ff_hot junction sweep took 24 minutes against 41 s
+extract: build/extracted/ptat_units.spice
+
+# -D units= extracts without the project's netlist, which this rule writes
+
+build/extracted/ptat_units.spice: build/layout/ptat.gds build/xschem/ptat.spice
+	signoff extract signoff/ptat.toml ptat -D units=
+	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/ptat.spice > $@
+	@test "$$(grep -c ' npn13g2 nx=1 selft=0$$' $@)" = 729 || { rm -f $@; echo "expected 729 npn13G2 units in $@" >&2; exit 1; }
 
 # two of the kit's rules measured on the built GDS, beside signoff's DRC
 rules: layout
