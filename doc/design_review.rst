@@ -38,8 +38,9 @@ First review
      - Q2 leakage at 105 C, the rppd/rsil bow and the resistor corners move the error by up to
        6 K when the trim share is tuned on the first array.
      - Blocks slope and temp_error
-     - The rppd share of R2 is set for the K1 = 1 array at tt (5.5 % of R2) and must be tuned again
-       on the final array with leakage in place. terr runs at -40, 27, 85 and 105 C.
+     - The rppd share of R2 is tuned on the K1 = 81 array with the leakage in place, minimax over
+       the three corners and -40, 27, 85 and 105 C: 16.986 mm of rsil and 28.3 um of rppd (5.8 %,
+       design note "Trim share of R2 on the K1 = 81 array").
      - slope and terr at every corner
    * - DR4
      - The ripple estimate left out the triangle shape, and rhigh and cmim move the low-power filter
@@ -117,5 +118,92 @@ Second review
      - terr averages two dc solutions, so the chopped residual of up to 60 uV (0.16 K) is not in the
        figure that is held to 5.0 C.
      - Degrades temp_error
-     - Still open: see ``signoff/pending``.
-     - pending
+     - terr adds the chop_offset limit (60 uV at the amplifier's input) through the loop gain to
+       every sample, in the direction that makes its error larger (about 0.16 K), and prints it as
+       ``residual_c``.
+     - terr at every corner and temperature
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - FC1
+     - clkgen's divide-by-two did not start after EN rose with CLK running, and followed CLK with
+       slow edges, so the loop ran unchopped.
+     - Blocks every clocked row
+     - The divider is a master-slave flip-flop with its own non-overlapping latch phases from one
+       buffered clock, and power-down leaves every latch node in agreement with its latch, so the
+       release of EN changes no node (design note "Design failures in clkgen and lvlshift").
+     - Rows chop_window and chop_period: 36 runs of lvlshift and clkgen, each woken by EN with CLK
+       running, over CLK edges of 1, 5 and 10 ns and duty 40 and 60 % at every corner; function
+       prints the chopper period over its averaging window
+   * - FC2
+     - A third of the clocked runs stopped with "timestep too small".
+     - Blocks every transient row
+     - Still open. The self-heating of the units is off (under 50 nW a unit), every logic edge of
+       the fixtures is drawn in four pieces, and the logic pins carry 50 fF of wiring; runs still
+       stop at clock edges (design note "Clocked transients stopping in the simulator").
+     - Every configuration's whole run; the stopped rows stand in ``signoff/pending``
+   * - FC3
+     - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
+     - Blocks chop_offset
+     - The second stage is built like the load units, so the Miller node sits at the level of the
+       diode node and the output chopper no longer pumps charge into it (design note "Output
+       chopper between unequal drain levels"). Nominal residual under 10 uV at every corner.
+     - chopofs in both configurations; loop_residual
+   * - FC4
+     - K1 = 81 makes the benches of the first circuit take hours.
+     - Costs CI
+     - terr, slope and psr solve both phases in one load from node guesses that avoid gmin
+       stepping; transient runs are shortened, cap their step per speed and use klu; chopofs holds
+       chopamp alone. The run is still over the budget, which stands in ``signoff/pending``.
+     - The README's core-minute table from the clean-clone CI
+   * - FC5
+     - The leaf schematics were grids of devices joined by net labels.
+     - Degrades review
+     - ptat and chopamp are drawn with wires, supplies at top and bottom and signal left to right,
+       each typed by a script beside it (``ptat_sch.py``, ``chopamp_sch.py``); the redraw left the
+       sorted device lines unchanged. clkgen is still a label grid, typed by ``clkgen_sch.py``.
+     - The schematic pictures in the README
+   * - FC6
+     - Fast-mode wake-up overshoots past 2 V before it settles.
+     - Degrades wake_fast margin
+     - Still open: PG and the Miller capacitor are not yet preset near their operating values.
+     - wake at every corner; ``signoff/pending``
+   * - RV1
+     - terr alone would take about 94 core-minutes.
+     - Costs CI
+     - terr solves both phases in one load, the second continued from the first by a dc sweep of
+       the phase drivers, about 4 s a run at K1 = 81.
+     - The README's core-minute table
+   * - RV2
+     - chopofs on chopamp alone cannot see a residual that returns through the core.
+     - Blocks temp_error while CI passes
+     - Project row loop_residual: VB - VAM of the whole sensor over whole chopper periods, nominal
+       circuit, every corner and speed, held to 60 uV. The ripple measurement removes the trend
+       line, tested with a sine on a ramp.
+     - loop_residual; ``tests/test_ripple.py``
+   * - RV3
+     - No run drove CLK at the ends of its legal range.
+     - Blocks chop_offset on silicon
+     - As FC1.
+     - chop_window and chop_period
+   * - RV4
+     - READY would rise before VOUT has settled.
+     - Degrades READY
+     - Not built yet: ctrl comes with the control logic.
+     - ``signoff/pending``
+   * - RV5
+     - A dummy ring of 112 npn13G2 at zero current would cost about 23 core-minutes.
+     - Costs CI, risks stopped runs
+     - The ring dummies are the kit cell with emitter and base erased, so they extract as no
+       device (design note "Drawn ptat core").
+     - ptat's LVS (769 devices) and its extraction (729 npn13G2)
