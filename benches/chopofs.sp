@@ -53,6 +53,22 @@ cw_en EN 0 50f
 cw_speed SPEED 0 50f
 cw_clk CLK 0 50f
 
+* node guesses for the clock path with EN high and CLK low: the divider's latches and loops are
+* bistable, and without a guess the operating point failed in every stepping method on some samples
+.nodeset v(xclk.clock_gated_bar)={vdd} v(xclk.clock)=0 v(xclk.clock_bar)={vdd}
+.nodeset v(xclk.master_phase)={vdd} v(xclk.master_phase_bar)=0 v(xclk.master_late)={vdd}
+.nodeset v(xclk.slave_phase)=0 v(xclk.slave_phase_bar)={vdd} v(xclk.slave_late)=0
+.nodeset v(xclk.master_in)=0 v(xclk.master_out)={vdd} v(xclk.data)=0
+.nodeset v(xclk.slave_in)=0 v(xclk.slave_out)={vdd}
+.nodeset v(xclk.phase)={vdd} v(xclk.phase_bar)=0 v(xclk.phase_buffered)={vdd}
+.nodeset v(xclk.drive_first)=0 v(xclk.delay_first)=0 v(xclk.drive_second)={vdd}
+.nodeset v(xclk.delay_second)={vdd} v(xclk.late_bar)=0 v(xclk.late)={vdd}
+.nodeset v(xclk.first)={vdd} v(xclk.second)=0
+.nodeset v(xshift_clk.inverted)={vddd} v(xshift_clk.buffered)=0
+.nodeset v(xshift_clk.latchb)={vdd} v(xshift_clk.latch)=0
+.nodeset v(xshift_en.inverted)=0 v(xshift_en.buffered)={vddd}
+.nodeset v(xshift_en.latchb)=0 v(xshift_en.latch)={vdd}
+
 * level shifters, phases and bias as in martemp_open
 xshift_en VDD VDDD 0 EN ENH ENHB lvlshift
 xshift_speed VDD VDDD 0 SPEED FASTH FASTHB lvlshift
