@@ -8,8 +8,9 @@ error. The analog supply is 3.0-3.6 V on sg13_hv MOS, the controls come from a 1
 and the sensor is specified from -40 to 105 C. SPEED selects fast mode (read once per frame) or
 low-power mode (standby monitoring), and EN powers it down.
 
-This is release 0.1: the whole sensor on transistors (schematic), working at the typical corner in
-both speeds. The control logic, the drawn core and the model come later.
+This is release 0.2 in progress: the core array at K1 = 81, the corners and the mismatch run on the
+schematic, and the drawn ptat core. The drawn chopamp, the extraction in every bench, the control
+logic and the model come later; `signoff/pending` lists every part and row that is still open.
 
 ## Block diagram
 
@@ -22,50 +23,100 @@ both speeds. The control logic, the drawn core and the model come later.
         startup ──► PG, PCAS                      chopamp: INP ◄ VB, INN ◄ VAM
                      │                                      OUT ─► PG
                      ▼
-        ptat: cascoded PMOS legs A : B : O = 8 : 1 : 8, one bias leg
-              A: Q1 (K1 = 1 unit)          VA ── RM (rsil) ── VAM
-              B: R1 (rsil) + Q2 (8 units)  VB
+        ptat: cascoded PMOS legs A : B : O = 8 : 1 : 8, one bias leg, units of 10 um x 80 um
+              A: Q1 (81 units)             VA ── RM (rsil) ── VAM
+              B: R1 (rsil) + Q2 (648 units) VB
               O: R2 (rsil + rppd trim) ──► VPTAT ── rcfilt ── buffer ──► VOUT ── 2 pF ADC sample
         bias: PB (amplifier and buffer currents), PCAS (mirror cascodes)
 ```
 
+The npn13G2 units are separate instances in a common-centroid plan of 27 x 27 (9 x 9 tiles of
+3 x 3 units with Q1 at each tile's centre), each with the model's self-heating switched off
+(a unit dissipates under 50 nW). The rppd segment is 5.8 % of R2, tuned on this array for the
+smallest error over the three corners and four temperatures.
+
+![ptat schematic](doc/img/ptat_schematic.png)
+
+![chopamp schematic](doc/img/chopamp_schematic.png)
+
 ## Results
 
-Every figure is from the schematic (leaf cells netlisted by xschem, simulated in ngspice through
-`signoff`) with kit resistors and capacitors and estimated wire loads. Unless the last column names
-another run, the figure comes from the whole `signoff run signoff/martemp.toml` of 2026-12-25 on
-the sources of this release (what CI runs); "worst" is the worst over the three corners tt, ss_cold
-and ff_hot. `sim BENCH` is `signoff sim signoff/martemp.toml BENCH --corner tt`.
+Every figure below is from the schematic (leaf cells netlisted by xschem, simulated in ngspice
+through `signoff` with kit resistors and capacitors and estimated wire loads), from the clean-clone
+CI run of 2026-12-25 on commit af63d8e, unless the last column names another run. "Worst" is the
+worst over tt, ss_cold and ff_hot. The verdict of `signoff/martemp.toml` in that run was not
+SIGNOFF PASS: every row that is not met or not measured is listed, with its figures and reason, in
+`signoff/pending`, and many whole-sensor runs still stop in the simulator at a clock edge (design
+note "Clocked transients stopping in the simulator").
 
-| row | limit | figure (schematic) | run |
+| row | limit | figure (schematic) | state |
 |---|---|---|---|
-| function_tt, fast / low power | within 5.0 C | -0.45 C / -0.44 C | signoff run |
-| function_corners | within 5.0 C | tt -0.45 / -0.44 C, ss_cold -0.53 / -0.28 C; ff_hot stopped in the simulator | signoff run; pending |
-| slope, worst | 4.975-5.025 mV/K | 4.9994 to 5.0047 mV/K | signoff run |
-| temp_error, worst | within 5.0 C | 30.45 C (ff_hot, 105 C): K1 = 1 in this first cut | signoff run; pending |
-| chop_offset, tt, fast / low power | within 60 uV | -260 / -151 uV mean, 392 / 201 uV with 3 sigma, on the runs that ended | signoff run; pending |
-| frozen_offset (reported), tt, fast / low power | DR4: 4 mV | 2.07 / 1.57 mV, \|mean\| + 3 sigma, on the runs that ended | signoff run |
-| ripple, worst | 2.5 mV | 1.22 mV (ff_hot, low power), on the runs that ended | signoff run; pending |
-| wake_fast / wake_lp, tt | 40 us / 400 us | 31.7 us / 111.6 us; ff_hot stopped in the simulator | signoff run; pending |
-| idd_fast / idd_lp, tt | 130 uA / 30 uA | 72.5 uA / 22.9 uA | signoff run |
-| supply_shift, worst | within 0.25 C | 0.008 C | signoff run |
-| loop_pm, worst | 45 deg | 66.0 deg | signoff run |
-| buffer_pm, worst | 45 deg | 67.4 deg | signoff run |
-| hbt_junction, worst | 1.5 V | 0.861 V | signoff run |
-| startup, worst | 0.95-1.05 | 0.997 to 1.001 on the runs that ended | signoff run; pending |
-| noise (stretch, estimate), worst | 0.02 C rms | 0.047 C rms | signoff run |
-| chop_window (the project's own row): P1 - P2 windows, CLK at 45 % and 55 % duty | within 2 ns | 0.32 to 0.36 ns; one ff_hot run stopped in the simulator | CI run; pending |
-| the same inside chopofs, CLK at 45 % duty, worst | within 2 ns | -0.05 to 0.49 ns | signoff run (chopofs) |
+| slope, worst | 4.975-5.025 mV/K | 5.0097 to 5.0169 mV/K | met |
+| temp_error, worst | within 5.0 C | 5.68 C (ff_hot, 105 C); 3.1 to 5.1 C elsewhere | pending |
+| chop_offset | within 60 uV | 26 of 120 runs stop; 38.5 to 74.8 uV at tt and ss_cold, 134 uV at ff_hot fast, on the runs that ended | pending |
+| frozen_offset (reported) | DR4: 4 mV | 2.25 to 2.47 mV, \|mean\| + 3 sigma, on the runs that ended | reported |
+| ripple | 2.5 mV | 16 of 60 runs stop; 0.07 to 0.17 mV mean + 3 sigma on the runs that ended, but one ss_cold sample at 21.9 mV | pending |
+| loop_residual (the project's own) | within 60 uV | -18.3 uV ff_hot fast, -1.3 to -0.01 uV low power; tt and ss_cold fast stop | pending |
+| wake_fast / wake_lp | 40 us / 400 us | 33.5 us (ff_hot) / 217.6 us (tt); the other runs stop | pending |
+| idd_fast / idd_lp | 130 uA / 30 uA | both runs stop | pending |
+| supply_shift, worst | within 0.25 C | 0.0125 C | met |
+| loop_pm, worst | 45 deg | 61.6 deg | met |
+| buffer_pm, worst | 45 deg | 67.2 deg | met |
+| hbt_junction, worst | 1.5 V | 0.736 V | met |
+| function_tt / function_corners | within 5.0 C | -1.88 C (tt, low power), 1.09 C (ff_hot, fast); the other runs stop | pending |
+| startup | 0.95-1.05 | all six runs still running after signoff's 30 minutes | pending |
+| noise (stretch, estimate) | 0.02 C rms | 0.0186 to 0.0244 C rms | reported |
+| chop_window (the project's own), worst | within 2 ns | 0.405 to 0.46 ns over 36 CLK cases | met |
+| chop_period (the project's own), worst | within 1 ns | -0.014 to 0.010 ns | met |
+| hbt_junction on the drawn ptat (signoff/ptat.toml), worst | 1.5 V | 0.758 V on the extraction | met |
 
-Runs that stop with "timestep too small" in the kit's npn13G2 model give no figure: 38 of 120
-chopofs runs, 11 of 60 ripple runs and a few wake-up and start-up runs (the design note "Clocked
-transients stopping on the mismatch samples"). Every row that is not met or not measured is listed,
-with its best figure and reason, in `signoff/pending`, which CI prints; the verdict of the whole
-run is SIGNOFF OPEN (CI on a clean clone, 2026-12-25), not SIGNOFF PASS.
+## CI cost
 
-Run time: `.ci/run` on a clean clone took 3078 s (51 minutes) on 8 cores, of which the signoff run
-took 3054 s (an earlier clean-clone run took 3351 s). On a 2-core machine it would take about three
-hours.
+Core-minutes per bench in the clean-clone CI run of 2026-12-25 (commit af63d8e, 8 cores, 4,398 s
+of wall time), summed from the file times of each run's deck and log:
+
+| configuration | bench | runs | core-minutes |
+|---|---|---|---|
+| martemp | chopofs | 120 | 109.4 |
+| martemp | startup | 6 | 91.3 (every run stopped at signoff's 30-minute limit) |
+| martemp | hbtv | 3 | 56.2 |
+| martemp | ripple | 60 | 48.2 |
+| martemp | terr | 360 | 26.5 |
+| martemp | clkgen | 36 | 21.8 |
+| martemp | loopres | 6 | 14.5 |
+| martemp | function | 6 | 14.1 |
+| martemp | wake | 6 | 13.8 |
+| martemp | idd | 2 | 3.6 |
+| martemp | slope, psr, loopstab, bufstab, noise | 27 | 3.2 |
+| ptat | junction | 3 | 2.3 |
+| chopamp | chopofs | 120 | 90.4 |
+| all | | 756 | 495 |
+
+That is about twice the 240 core-minutes that CI may take, so it stands in `signoff/pending`. On a
+2-core machine the run would not finish in CI's 120 minutes.
+## Drawn core
+
+`ptat` is drawn by one Magic script, `layout/ptat.tcl` (design note "Drawn ptat core"); `make
+layout` writes `build/layout/ptat.gds`, and `make extract` writes Magic's extraction with
+`selft=0` on each npn13G2 unit, as the schematic has it. Its own configuration,
+`signoff/ptat.toml`, runs the kit's DRC, the LVS and the junction bench on the extraction.
+
+![ptat layout](doc/img/ptat_layout.png)
+
+| item | figure | run |
+|---|---|---|
+| size | 342.0 um x 366.9 um, 125,477 um2 | `signoff run signoff/ptat.toml` (clean-clone CI) |
+| DRC (kit KLayout deck) | no violation | same |
+| LVS (Magic and netgen) | 769 devices and 8 ports match | same |
+| npn13G2 in the extraction | 729, one device a unit; the 112 ring dummies extract as no device | `make extract` |
+| hbt_junction on the extraction, worst | 0.758 V at ss_cold, 0.543 to 0.758 V over the corners (limit 1.5 V) | `signoff run signoff/ptat.toml` (clean-clone CI) |
+| LU.b, N+ outside NWell to a substrate tie | worst 2.10 um (rule: at most 20 um) | `make rules` |
+| Metal1 beside lines wider than 0.3 um | least 0.250 um (rule: at least 0.22 um) | `make rules` |
+| Metal2 beside lines wider than 0.39 um | least 0.400 um (rule: at least 0.24 um) | `make rules` |
+| Metal3 to Metal5, TopMetal2 wide-line rules | no line wide enough for the rule | `make rules` |
+
+`make rules` is the project's own measurement of those two rules (`layout/rules.py`); the kit's DRC
+in signoff remains the gate. chopamp is not drawn yet.
 
 ## Pins
 
@@ -76,28 +127,27 @@ hours.
 | VDDD | supply | 1.08-1.32 V | supply of the level-shifter inputs |
 | EN | in | VDDD | 1 runs the sensor, 0 powers it down (every bias off, VOUT pulled to VSS) |
 | SPEED | in | VDDD | 1 fast mode, 0 low-power mode |
-| CLK | in | VDDD | chip clock at twice the chopper frequency: 2 MHz in fast mode, 250 kHz in low-power mode; any duty cycle |
+| CLK | in | VDDD | chip clock at twice the chopper frequency: 2 MHz in fast mode, 250 kHz in low-power mode; duty 40 to 60 %, edges 1 to 10 ns; only its rising edge is used |
 | VOUT | out | VDD | 5.00 mV/K x T into the ADC's 2 pF sampling capacitor |
 
 With VDD present and VDDD absent, every level shifter holds its output low, so the sensor stays
-powered down. In power-down the supply current is leakage (about 60 nA at 27 C) plus the dynamic
-current of the clock level shifter while CLK keeps running (1.6 uA at 2 MHz).
+powered down. In power-down clkgen holds P1 and Q high and P2 low, and the divider's latches rest
+in the state that its first rising CLK edge after EN leaves.
 
 ## Use
 
-Build the netlists and run the sensor at the typical corner in both speeds (prints VOUT and its
-temperature error):
+    make netlists        # xschem netlists of the leaf cells into build/xschem
+    make layout extract  # the drawn ptat and its extraction
+    make rules           # LU.b and wide-line spacing on the drawn ptat
+    make run             # the sensor at the typical corner in both speeds
+    make test            # tests of the measurement scripts
+    make crossings       # the crossings beyond the locked corners (outside CI)
 
-    make netlists
-    make run
-
-Run the tests of the measurement scripts:
-
-    make test
-
-Sign off the whole configuration (what CI runs):
+Sign off a configuration (CI runs all three):
 
     signoff run signoff/martemp.toml
+    signoff run signoff/ptat.toml
+    signoff run signoff/chopamp.toml
 
 ## Tools
 
@@ -105,6 +155,7 @@ Sign off the whole configuration (what CI runs):
 |---|---|
 | xschem | leaf schematics, netlisted into `build/xschem/` |
 | ngspice | every testbench, with the IHP SG13G2 models under `$PDK_ROOT` |
+| Magic, netgen, KLayout | the drawn ptat, its extraction, LVS and DRC (through signoff), and `layout/rules.py` |
 | signoff | the project's sign-off command; only its last line `SIGNOFF PASS` is signed off |
 | Python 3 with numpy, pytest | measurement scripts in `meas/` and their tests |
 
@@ -117,23 +168,22 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 
 | folder | holds |
 |---|---|
-| `xschem/` | leaf schematics: ptat, chopamp, startup, bias, rcfilt, buffer, clkgen, lvlshift |
+| `xschem/` | leaf schematics; `ptat_sch.py`, `chopamp_sch.py` and `clkgen_sch.py` typed the schematics beside them |
 | `spice/` | `martemp.spice`, the hand-written top level with estimated wire loads, and `cells.spice` |
+| `layout/` | `ptat.tcl` (Magic) and `rules.py` |
 | `benches/` | one ngspice testbench a row family, and the fixtures they share |
 | `meas/` | slope, ripple and settling measurements that the benches call |
-| `signoff/` | `martemp.toml`, the copied limits and `pending` |
+| `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
+| `crossings/` | the configuration of the crossing runs |
 | `tests/` | pytest for `meas/`; `cases/` inputs, `faults/` planted-bug patches |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, pictures |
 
 ## Design notes
 
-* The rppd trim share of R2 (26.5 um of rppd against 17.07 mm of rsil, 5.5 %) is set for the
-  first-cut array of K1 = 1 at tt and must be tuned again on the final array.
-* chopofs and ripple start at the sensor's operating point (EN high from the first instant) instead
-  of a simulated wake-up, so that they simulate as few clock edges as they can; wake, function,
-  startup and hbtv start from power-down or zero state.
-* `doc/` holds the project's design review (each case of both reviews, its fix and the run that
-  covers it) and a short note on each design failure met so far, with its cause and fix: "Load mirror outside the
-  output chopper", "Chopper input charge on VB", "Clocked transients stopping on the mismatch
-  samples", "Start-up relaxation without the Miller preset" and "Design failures in clkgen and
-  lvlshift".
+`doc/design_review.rst` holds every case of the reviews with its fix and the run that covers it.
+`doc/notes/` holds a short note on each design failure met so far, with its cause and fix: "Mirror
+units too small for the error budget", "Trim share of R2 on the K1 = 81 array", "Output chopper
+between unequal drain levels", "Logic pins of the chopofs bench", "Clocked transients stopping in
+the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Load mirror outside
+the output chopper", "Chopper input charge on VB" and "Start-up relaxation without the Miller
+preset".
