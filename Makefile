@@ -47,7 +47,6 @@ build/layout/ptat.gds: layout/ptat.tcl
 extract: build/extracted/ptat_units.spice
 
 # -D units= extracts without the project's netlist, which this rule writes
-
 build/extracted/ptat_units.spice: build/layout/ptat.gds build/xschem/ptat.spice
 	signoff extract signoff/ptat.toml ptat -D units=
 	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/ptat.spice > $@
