@@ -44,10 +44,11 @@ smallest error over the three corners and four temperatures.
 Every figure below is from the schematic (leaf cells netlisted by xschem, simulated in ngspice
 through `signoff` with kit resistors and capacitors and estimated wire loads), from the clean-clone
 CI run of 2026-12-25 on commit af63d8e, unless the last column names another run. "Worst" is the
-worst over tt, ss_cold and ff_hot. The verdict of `signoff/martemp.toml` in that run was not
-SIGNOFF PASS: every row that is not met or not measured is listed, with its figures and reason, in
-`signoff/pending`, and many whole-sensor runs still stop in the simulator at a clock edge (design
-note "Clocked transients stopping in the simulator").
+worst over tt, ss_cold and ff_hot. The verdict of `signoff/martemp.toml` in that run was SIGNOFF
+FAIL, because the rows whose runs stopped were not yet on the pending list; every row that is not
+met or not measured is now listed there, with its figures and reason, so the expected verdict is
+SIGNOFF OPEN, not SIGNOFF PASS. Many whole-sensor runs still stop in the simulator at a clock edge
+(design note "Clocked transients stopping in the simulator").
 
 | row | limit | figure (schematic) | state |
 |---|---|---|---|
