@@ -21,7 +21,7 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 
 * frozen, settling and measured chopper periods; with beta = 0.3 the error of the per-period mean
 * falls tenfold in about 6 periods fast and 1.2 periods in low power, so a 2 mV frozen offset
-* leaves about 2 uV after the settling periods of either speed
+* leaves at most about 2 uV after the settling periods (2 uV fast, far less in low power)
 .param frozen=2
 .param settle={speed > 0.5 ? 18 : 5}
 .param measured=4
