@@ -30,17 +30,22 @@ crossings: netlists
 	signoff run crossings/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md doc/crossings-table.md && exit $$status
 
-# the drawn ptat core; kit cells come in read-only, so the GDS keeps their layers
+# the drawn ptat core and loop amplifier; kit cells come in read-only, so the GDS keeps their layers
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout rules extract
 
-layout: build/layout/ptat.gds
+layout: build/layout/ptat.gds build/layout/chopamp.gds
 
 build/layout/ptat.gds: layout/ptat.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/ptat.log 2>&1 </dev/null
 	@grep -q "^ptat written" build/layout/ptat.log || { rm -f $@; echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
+
+build/layout/chopamp.gds: layout/chopamp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopamp.tcl > build/layout/chopamp.log 2>&1 </dev/null
+	@grep -q "^chopamp written" build/layout/chopamp.log || { rm -f $@; echo "magic did not finish; see build/layout/chopamp.log" >&2; exit 1; }
 
 # Magic's extraction with selft=0 on each npn13G2 unit, as the schematic has it: with the model's
 # self-heating the ff_hot junction sweep took 24 minutes against 41 s
@@ -55,3 +60,4 @@ build/extracted/ptat_units.spice: build/layout/ptat.gds build/xschem/ptat.spice
 # two of the kit's rules measured on the built GDS, beside signoff's DRC
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/ptat.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/chopamp.gds
