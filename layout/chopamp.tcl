@@ -169,6 +169,14 @@ proc row {row kind base strips {well VDD}} {
     set x [dict get $spine_x $net]
     rect metal1 [expr {$x - 0.2}] [expr {$tie - 0.25}] $column_right [expr {$tie + 0.25}]
     via 1 $x $tie
+
+    # the tie's Metal2 shields the rows' tracks from each other: unshielded, the Q gate track
+    # ran 2.3 um above the D1 track of the loads, and the 0.8 fF that D1 saw more from Q than
+    # from QB gave 1.3 mV of chopped residual at ff_hot
+    rect metal2 $column_left [expr {$tie - 0.25}] $column_right [expr {$tie + 0.25}]
+    foreach x_via [list [expr {$column_left + 0.5}] [expr {$column_mid}] [expr {$column_right - 0.5}]] {
+        via 1 $x_via $tie
+    }
     via 2 $x $tie
     reach_spine $net $tie
 
@@ -203,13 +211,14 @@ set base [row enable n $base {
     {{ENH ENH ENH} {SL VSS S5 VSS} 10 0.45}
 }]
 
-# loads in two rows crossed over (ML1 ML2 / ML2 ML1), each unit 5u/30u, dummies at both ends on
-# the drain beside them
+# loads in two rows crossed over (ML1 ML2 / ML2 ML1), each unit 5u/30u. No end dummies: a dummy
+# with its gate on D1 or D2 adds its gate capacitance to the drains, and the output chopper turns
+# that charge into a residual offset of about 1 mV.
 set base [row load_lower n $base {
-    {{D1 ND ND D2} {D1 D1 SL D2 D2} 5 30}
+    {{ND ND} {D1 SL D2} 5 30}
 }]
 set base [row load_upper n $base {
-    {{D2 ND ND D1} {D2 D2 SL D1 D1} 5 30}
+    {{ND ND} {D2 SL D1} 5 30}
 }]
 
 # output chopper SO1 SO3 SO4 SO2 and input chopper SIN1 SIN3 SIN4 SIN2: identical switches,
@@ -244,14 +253,15 @@ set base [row input_chopper_p p $base {
 
 well $well_bottom $base
 
-# input pair crossed over (M1 M2 / M2 M1), each unit 10u/15u on a shared tail node
+# input pair crossed over (M1 M2 / M2 M1), each unit 10u/15u on a shared tail node, without end
+# dummies for the same reason as the loads
 set base [expr {$base + 1.2}]
 set well_bottom $base
 set base [row pair_lower p $base {
-    {{D1 G1 G2 D2} {D1 D1 T D2 D2} 10 15}
+    {{G1 G2} {D1 T D2} 10 15}
 } T]
 set base [row pair_upper p $base {
-    {{D2 G2 G1 D1} {D2 D2 T D1 D1} 10 15}
+    {{G2 G1} {D2 T D1} 10 15}
 } T]
 well $well_bottom $base
 set base [expr {$base + 1.2}]
