@@ -61,3 +61,14 @@ build/extracted/ptat_units.spice: build/layout/ptat.gds build/xschem/ptat.spice
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/ptat.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/chopamp.gds
+
+# the smallest deck of the runaway Newton iteration at a CLK edge, run with the OSDI probe
+# (design note "Clocked transients stopping in the simulator")
+.PHONY: edge-runaway
+edge-runaway: netlists
+	@mkdir -p build/edge_runaway
+	$(CC) -O1 -shared -fPIC -o build/edge_runaway/probe.so tests/cases/edge_runaway/probe.c -ldl -lm
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/edge_runaway/.spiceinit
+	cd tests/cases/edge_runaway && PDK=ihp-sg13g2 LD_PRELOAD=$(CURDIR)/build/edge_runaway/probe.so \
+		ngspice -b edge_runaway.sp 2>&1 | grep -a -E "OSDI|too small" | cut -c1-200 || true
+	rm -f tests/cases/edge_runaway/.spiceinit

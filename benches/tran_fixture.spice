@@ -39,9 +39,13 @@ vspeed speed_source 0 pwl(0 {speed0} {tslow} {speed0} {tslow + 0.5n} {3*speed0/4
 + {tslow + 1.5n} {speed0/4} {tslow + 2n} 0 {tfast} 0 {tfast + 0.5n} {vddd/4} {tfast + 1n} {vddd/2}
 + {tfast + 1.5n} {3*vddd/4} {tfast + 2n} {vddd})
 .param fall={duty*tclk}
-vclk clk_source 0 pwl(0 0 {edge/4} {vddd/4} {edge/2} {vddd/2} {3*edge/4} {3*vddd/4} {edge} {vddd}
-+ {fall} {vddd} {fall + edge/4} {3*vddd/4} {fall + edge/2} {vddd/2} {fall + 3*edge/4} {vddd/4} {fall + edge} 0
-+ {tclk} 0) r=0 td={tclk0}
+* CLK as four quarter-swing pulses in series, each switching in its own quarter of the edge. A
+* repeated PWL gave no breakpoints inside the edges after its first period, so ngspice took whole
+* 2 ns edges in one step, its Newton iteration ran away in clkgen and the run stopped.
+vclk0 clk_source clk_1 pulse(0 {vddd/4} {tclk0} {edge/4} {edge/4} {fall + edge/2} {tclk})
+vclk1 clk_1 clk_2 pulse(0 {vddd/4} {tclk0 + edge/4} {edge/4} {edge/4} {fall} {tclk})
+vclk2 clk_2 clk_3 pulse(0 {vddd/4} {tclk0 + edge/2} {edge/4} {edge/4} {fall - edge/2} {tclk})
+vclk3 clk_3 0 pulse(0 {vddd/4} {tclk0 + 3*edge/4} {edge/4} {edge/4} {fall - edge} {tclk})
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k

@@ -16,12 +16,10 @@ xamp VDD VSS ENH ENHB PB P1 P1B P2 P2B Q QB VB VAM PGA chopamp
 xfilt VDD VSS FASTH FASTHB VPTAT VF rcfilt
 xbuf VDD VSS ENH ENHB PB VF BUFINN VOUT buffer
 
-* estimated wire loads
+* estimated wire loads of the nets that reach undrawn cells; VB, VAM and PGA join only the drawn
+* ptat and chopamp, whose extraction holds their wiring
 cw_pg PG VSS 60f
-cw_pga PGA VSS 20f
 cw_pcas PCAS VSS 40f
-cw_vb VB VSS 30f
-cw_vam VAM VSS 30f
 cw_vptat VPTAT VSS 50f
 cw_vf VF VSS 30f
 cw_ibias IBIAS VSS 20f

@@ -20,15 +20,23 @@ Two separate faults were found.
   under 1 mK of rise, so each unit has ``selft=0`` in the schematic (and in the netlist of the drawn
   cell). The terr bench on the nominal circuit, at every corner and at -40, 27, 85 and 105 C,
   moved by 0.0019 to 0.0030 K between the two settings.
-* A nan in the solution at a logic edge. With ``set ngdebug`` the stopped run reports every node as
-  nan (the first node it checks is the EN pin), while every point that the run accepted is finite
-  (the raw file of the function run at tt in low power, up to its last point at 10.1026 us). The
-  nan therefore comes from a step attempt and is never recovered, and the npn13G2 instance that
-  ngspice names is only where the failed step is first caught. The last accepted points show the
-  CLK level shifter's latch switching (latchb from 0.78 V to 1.76 V in 0.3 ns) and CLKH falling.
-  The device that makes the nan was not found: the same deck with plain resistors in place of the
-  kit's rsil, rppd and rhigh still stopped, and with a plain Gummel-Poon transistor in place of the
-  npn13G2 it ran through while ngdebug still reported nan nodes.
+* A Newton iteration that runs away at a logic edge. A shared library loaded into ngspice in place
+  of nothing but its OSDI descriptors (it wraps each model's ``eval`` and prints the first instance
+  whose residuals are not finite) was run on chopofs at ff_hot in low power, sample 1, and on a
+  deck of the CLK and EN shifters with clkgen alone. In both, the first step that fails is an
+  ordinary one about a nanosecond into a CLK edge. Its iterations do not converge, and the node
+  voltages of clkgen grow over them to tens of volts (the internal bulk nodes of the PSP model
+  first, 25 V at ``xclk.xm49``). ngspice then cuts the step by eight and tries again. The kit's MOS
+  and resistors are OSDI models, and ngspice's OSDI load takes every new attempt from the last
+  iterate (``CKTrhsOld``) where its own devices start from the predictor. The retry therefore
+  starts from the runaway and runs further away, past 3.8 MV on the source node of
+  ``xclk.xm29``, where PSP103 returns nan in its source residual. From then on every node is nan
+  and every retry fails, so the run stops with "timestep too small" at whichever node ngspice
+  checks first (EN) or at an npn13G2 of the array.
+
+  The cause is thus one failed Newton attempt at a switching edge, which a circuit of native
+  SPICE devices would survive. The remedy is to keep the first attempt from failing: smaller
+  steps where the logic switches.
 
 What was tried
 --------------
