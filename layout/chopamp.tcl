@@ -141,7 +141,7 @@ proc unique {items} {
 # a row from its base: tie row, gate tracks, strips centred on the column, diffusion tracks.
 # Each strip is {gates diffusions width length}. Returns the base of the next row.
 proc row {row kind base strips {well VDD}} {
-    global tracks column_left column_right column_mid track_pitch strip_gap spine_x
+    global tracks column_left column_right column_mid track_pitch strip_gap spine_x shielded_rows
 
     set gate_nets {}
     set diffusion_nets {}
@@ -172,13 +172,15 @@ proc row {row kind base strips {well VDD}} {
 
     # the tie's Metal2 shields the rows' tracks from each other: unshielded, the Q gate track
     # ran 2.3 um above the D1 track of the loads, and the 0.8 fF that D1 saw more from Q than
-    # from QB gave 1.3 mV of chopped residual at ff_hot
-    rect metal2 $column_left [expr {$tie - 0.25}] $column_right [expr {$tie + 0.25}]
+    # from QB gave 1.3 mV of chopped residual at ff_hot. It starts at the spine, because the
+    # tracks face each other in the bus gap as well.
+    rect metal2 [expr {$x - 0.2}] [expr {$tie - 0.25}] $column_right [expr {$tie + 0.25}]
     foreach x_via [list [expr {$column_left + 0.5}] [expr {$column_mid}] [expr {$column_right - 0.5}]] {
         via 1 $x_via $tie
     }
     via 2 $x $tie
     reach_spine $net $tie
+    set tie_net $net
 
     set y [expr {$base + 1.5}]
     foreach net $gate_nets {
@@ -187,6 +189,17 @@ proc row {row kind base strips {well VDD}} {
     }
     set bottom [expr {$y - $track_pitch + 1.5}]
     set y [expr {$bottom + $widest + 0.8}]
+
+    # in a switch row the gate channel carries the clocks, and with nothing between them its top
+    # track faced the first diffusion track for 70 um (QB to D1, 1.2 fF), so a line on the tie's
+    # net is run between the channels
+    if {$row in $shielded_rows} {
+        set x [dict get $spine_x $tie_net]
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] $column_right [expr {$y + 0.2}]
+        via 2 $x $y
+        reach_spine $tie_net $y
+        set y [expr {$y + $track_pitch}]
+    }
     foreach net $diffusion_nets {
         dict set tracks "$row diffusion" $net $y
         set y [expr {$y + $track_pitch}]
@@ -202,6 +215,7 @@ proc row {row kind base strips {well VDD}} {
 }
 
 # NMOS rows, bottom up
+set shielded_rows {output_chopper input_chopper_n input_chopper_p}
 set column_bottom 10.0
 set base $column_bottom
 set base [row m5 n $base {
