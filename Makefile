@@ -33,7 +33,7 @@ crossings: netlists
 # the drawn ptat core and loop amplifier; kit cells come in read-only, so the GDS keeps their layers
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout rules extract
+.PHONY: layout rules extract coupling
 
 layout: build/layout/ptat.gds build/layout/chopamp.gds
 
@@ -61,3 +61,8 @@ build/extracted/ptat_units.spice: build/layout/ptat.gds build/xschem/ptat.spice
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/ptat.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/chopamp.gds
+
+# wiring capacitance from the chopamp nets between the choppers to the clocks, in fF
+coupling: build/layout/chopamp.gds
+	signoff extract signoff/chopamp.toml chopamp
+	$(PYTHON_EXE) layout/coupling.py build/extracted/chopamp.spice

@@ -35,8 +35,9 @@ proc tag {net layer x y} {
 load chopamp
 box values 0 0 0 0
 
-# metal3 spines in the bus, one for each net, ports first
-set spine_nets {VSS VDD ENH ENHB PB P1 P1B P2 P2B Q QB INP INN OUT G1 G2 T D1 D2 NO ND SL S5}
+# metal3 spines in the bus, one for each net. VSS separates the clock spines from the signal
+# spines, and OUT is kept off G1 and INN, whose spines run beside it for up to 140 um.
+set spine_nets {VDD ENH ENHB PB P1 P1B P2 P2B Q QB VSS INP INN G1 G2 T D1 D2 NO ND SL S5 OUT}
 set bus_x 128.0
 set spine_pitch 1.0
 set spine_x {}
