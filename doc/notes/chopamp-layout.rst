@@ -32,7 +32,7 @@ transistors in one column on the right, and a bus of Metal3 spines between them.
      - x 128.3 to 150.7
      - 23 Metal3 spines at 1 um pitch, one for each net
    * - transistor column
-     - x 152.0 to 280.0, y 9.5 to 144.3
+     - x 152.0 to 280.0, y 9.5 to 140.3
      - ten rows of sg13_hv MOS in one ThickGateOx region
 
 The rows of the transistor column, bottom up:
@@ -53,27 +53,27 @@ The rows of the transistor column, bottom up:
      - 214.2 to 217.8
      - MLEN (10u/0.45u) and M5EN as two 10u/0.45u units
    * - loads
-     - 40.9 to 66.1
-     - 154.6 to 277.4
-     - ML1 and ML2 as 5u/30u units in two rows, four dummies
+     - 40.9 to 62.9
+     - 185.2 to 246.8
+     - ML1 and ML2 as 5u/30u units in two rows
    * - output chopper
-     - 66.1 to 74.7
+     - 62.9 to 72.3
      - 208.6 to 223.4
      - SO1, SO3, SO4 and SO2 (1u/0.45u)
    * - input chopper, NMOS
-     - 74.7 to 83.3
+     - 72.3 to 81.7
      - 208.6 to 223.4
      - SIN1, SIN3, SIN4 and SIN2 (1u/0.45u)
    * - input chopper, PMOS
-     - 84.8 to 93.4
+     - 83.2 to 92.6
      - 208.7 to 223.3
      - SIP1, SIP3, SIP4 and SIP2 (1u/0.4u), NWell on VDD
    * - pair
-     - 94.6 to 131.4
-     - 184.6 to 247.4
-     - M1 and M2 as 10u/15u units in two rows, four dummies, NWell on T
+     - 93.8 to 127.4
+     - 200.2 to 231.8
+     - M1 and M2 as 10u/15u units in two rows, NWell on T
    * - tail
-     - 132.6 to 143.8
+     - 128.6 to 139.8
      - 177.0 to 255.0
      - MT and M6 as twelve 2u/4u units, two dummies, then MPND, MPNO and MPO (1u/0.4u), NWell on VDD
 
@@ -88,6 +88,10 @@ poly below the diffusion and drops on Metal1 to its track. The tracks run left i
 Via2 joins each to its net's spine. Every track of a channel runs to the last stub of that channel,
 so the nets of a switch pair carry the same length of Metal2.
 
+The Metal2 of each tie row runs from the tie's spine to the right edge of the column and shields
+the tracks of one row from those of the next. The three switch rows also have a Metal2 line on the
+tie's net between the gate tracks and the diffusion tracks (see Clock coupling).
+
 The capacitors and RZ join the spines on Metal4 lines with a Via3 at the spine. A capacitor's top
 plate reaches Metal4 through a TopVia1 and a Via4 on a Metal5 island outside the bottom plate. The
 lower input units leave below the block and the upper ones above it, on lines that do not cross. The
@@ -97,14 +101,14 @@ at their right side. CC's top plate runs on TopMetal1 to a via stack at the top 
 Matching
 --------
 
-The input pair is a cross-coupled quad. The lower row holds a dummy, M1, M2 and a dummy, and the
-upper row a dummy, M2, M1 and a dummy. The two units of each device lie on a diagonal, so M1 and M2
-share one centroid in both directions. The units of a row share the T diffusion at its centre. The
-dummies are the size of the units and have gate, source and drain on the drain net beside them, so
-each of D1 and D2 carries one dummy in each row. The LVS drops them as shorted devices.
+The input pair is a cross-coupled quad. The lower row holds M1 and M2, and the upper row M2 and M1.
+The two units of each device lie on a diagonal, so M1 and M2 share one centroid in both directions.
+The units of a row share the T diffusion at its centre. The pair has no end dummies. A dummy with
+its gate on D1 or D2 adds its gate capacitance to the drain, and the output chopper turns the charge
+it takes at every clock edge into a residual offset of about 1 mV.
 
-The loads ML1 and ML2 are drawn in the same way, with 5u/30u units on the shared SL diffusion and
-their gates on ND.
+The loads ML1 and ML2 are drawn in the same way, with 5u/30u units on the shared SL diffusion, their
+gates on ND and no dummies.
 
 The tail row interleaves MT and M6 on PB. Its drain columns are OUT, T, OUT, OUT, T and OUT, each
 shared by the two units beside it, so the four MT units sit symmetric about the centre of the
@@ -128,15 +132,93 @@ The extraction gives the nets of each pair nearly the same wiring capacitance:
    * - nets
      - wiring (fF)
    * - G1, G2
-     - 127.5, 126.6
+     - 112.7, 111.8
    * - D1, D2
-     - 245.5, 244.4
+     - 98.1, 102.5
    * - INP, INN
-     - 89.6, 95.3
+     - 106.8, 93.0
    * - NO, ND
-     - 248.5, 192.1
+     - 253.7, 157.5
 
 NO also carries CC's bottom plate and its Metal4 line, which ND has no counterpart for.
+
+Clock coupling
+--------------
+
+Charge from a clock phase into D1 or D2, or into G1 or G2, that does not cancel between the phase
+and its complement is demodulated by the output chopper into an offset. At about 10 uA/V of
+first-stage gm, 3 fC per transition gives about 0.6 mV. The nets of each pair must therefore see
+the same wiring capacitance to every phase. ``make coupling`` extracts the cell and prints these
+capacitances with ``layout/coupling.py``.
+
+In the drawing of a0cac0b, D1 had 1.21 fF to QB against 0.08 fF on D2. In each switch row the gate
+tracks and the diffusion tracks ran side by side from the bus to the switches, 2.9 um apart. The
+switches take only the middle 15 um of the column, so for about 70 um nothing lay between the two
+channels, and the top gate track faced the first diffusion track: QB and D1 in the output chopper
+row, P2 and INP in the NMOS input chopper row, P2B and INP in the PMOS one. Cut into pieces in the
+extraction, the QB track showed the coupling spread evenly along that run (about 14 aF/um). Two
+spines added more. QB's spine lay beside INP's, and OUT's beside INN's (8.2 fF) and G1's (2.2 fF).
+
+Each switch row now has a Metal2 line on the tie's net between its gate and diffusion tracks, which
+makes the column 2.4 um taller. The Metal2 of the tie rows starts at the tie's spine rather than at
+the column edge, because the tracks of neighbouring rows also face each other in the bus gap. In
+the bus, VSS lies between QB and INP, and OUT is the last spine.
+
+Wiring capacitance in fF from ``make coupling``, before (a0cac0b) and after (01cb6e5):
+
+=======  =====  =====  =====  =====  =====  =====
+a0cac0b  P1     P1B    P2     P2B    Q      QB
+=======  =====  =====  =====  =====  =====  =====
+INP      0.100  0.104  1.319  1.324  0.071  0.208
+INN      0.068  0.229  0.075  0.073  0.046  0.046
+G1       0.023  0.067  0.031  0.075  0.000  0.000
+G2       0.022  0.072  0.026  0.076  0.000  0.000
+D1       0.064  0.051  0.054  0.051  0.280  1.208
+D2       0.078  0.045  0.045  0.045  0.066  0.075
+NO       0.045  0.045  0.045  0.045  0.066  0.075
+ND       0.169  0.055  0.055  0.055  0.086  0.089
+=======  =====  =====  =====  =====  =====  =====
+
+=======  =====  =====  =====  =====  =====  =====
+01cb6e5  P1     P1B    P2     P2B    Q      QB
+=======  =====  =====  =====  =====  =====  =====
+INP      0.061  0.074  0.075  0.108  0.038  0.045
+INN      0.069  0.058  0.083  0.073  0.047  0.054
+G1       0.022  0.059  0.030  0.073  0.000  0.000
+G2       0.021  0.064  0.026  0.075  0.000  0.000
+D1       0.047  0.044  0.054  0.051  0.070  0.084
+D2       0.039  0.038  0.045  0.045  0.060  0.075
+NO       0.039  0.038  0.045  0.045  0.060  0.075
+ND       0.047  0.046  0.053  0.053  0.078  0.086
+=======  =====  =====  =====  =====  =====  =====
+
+Every difference within a pair is now below 0.04 fF. OUT couples 0.23 fF to each of G1 and G2 and
+0.12 fF to INN.
+
+``signoff sim signoff/chopamp.toml chopofs --corner ff_hot --samples 8 --at speed=1 -j 3`` gives
+the chopped residual below in uV (offset_uv of each run). The layout column is the run on 01cb6e5, and
+the schematic column the same command with ``--schematic`` on b996d33, whose schematic is the same.
+
+======  =========  ======
+sample  schematic  layout
+======  =========  ======
+1       -44.0      23.2
+2       11.0       82.8
+3       -3.7       58.7
+4       53.0       19.3
+5       -30.3      60.5
+6       7.9        -131.4
+7       -53.1      -113.8
+8       6.4        -44.3
+mean    -6.6       -5.6
+sigma   34.6       81.8
+row     -110.3     -250.9
+======  =========  ======
+
+The mean residual is near zero on the layout, against -140 to -610 uV per run with the drawing of
+a0cac0b. The row (mean and three sigma) misses its limit of 60 uV on the schematic as well. The
+spread from sample to sample is larger on the layout. The differences left in the tables would
+shift every sample alike, so they do not explain it.
 
 Ties and wells
 --------------
@@ -152,27 +234,29 @@ T in the schematic. Each PMOS row has an N+ tie row across the column at its bas
 Ports
 -----
 
-Every label is in the top cell, on the net's Metal3 spine in the bus, in the schematic's order.
+Every label is in the top cell, on the net's Metal3 spine in the bus.
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - spine x (um)
-   * - VSS, VDD
-     - 128.5, 129.5
+   * - VDD
+     - 128.5
    * - ENH, ENHB
-     - 130.5, 131.5
+     - 129.5, 130.5
    * - PB
-     - 132.5
+     - 131.5
    * - P1, P1B, P2, P2B
-     - 133.5, 134.5, 135.5, 136.5
+     - 132.5, 133.5, 134.5, 135.5
    * - Q, QB
-     - 137.5, 138.5
+     - 136.5, 137.5
+   * - VSS
+     - 138.5
    * - INP, INN
      - 139.5, 140.5
    * - OUT
-     - 141.5
+     - 150.5
 
 ENHB drives no device in the schematic. Its spine is a 10 um piece of Metal3 that carries only the
 label.
@@ -181,15 +265,14 @@ Extraction
 ----------
 
 ``signoff extract signoff/chopamp.toml chopamp`` writes ``build/extracted/chopamp.spice``, which
-the LVS matches. It holds 29 sg13_hv_pmos (6 of them dummies), 23 sg13_hv_nmos (4 dummies), five
-cap_cmim (four 58u x 58u and one 68u x 68u), one rppd and 1,355 fF of wiring capacitance. The
-dummies have source and drain on one net, so they carry no current in a simulation and only add
-their junction and gate capacitance to D1, D2 and VDD.
+the LVS matches. It holds 25 sg13_hv_pmos (the two tail dummies among them), 19 sg13_hv_nmos, five
+cap_cmim (four 58u x 58u and one 68u x 68u), one rppd and 1,173 fF of wiring capacitance. The
+dummies have every terminal on VDD, so they carry no current in a simulation.
 
 Checks
 ------
 
-Figures from ``signoff run signoff/chopamp.toml --only drc,lvs,pex -j 3`` on commit 0c76283 (8 s
+Figures from ``signoff run signoff/chopamp.toml --only drc,lvs,pex -j 3`` on commit 01cb6e5 (10 s
 wall), the layout built by ``make layout`` from the same commit:
 
 .. list-table::
@@ -200,13 +283,15 @@ wall), the layout built by ``make layout`` from the same commit:
    * - drc (kit KLayout deck, one thread)
      - no violation
    * - lvs (Magic and netgen)
-     - 28 devices and 14 ports match
+     - 42 devices and 24 nets match uniquely
    * - pex
-     - 1,355 fF of wiring
+     - 1,173 fF of wiring
    * - chopamp.area_um2
      - 59,690
 
-The spec rows (chopofs on the extraction) were not run with this drawing.
+``signoff run signoff/chopamp.toml --only faults -j 3`` on the same commit passes. The planted
+fault (``tests/faults/chopper_gate_phase.patch``, SIN4 on P1) is caught by the LVS. The chopofs
+figures are given under Clock coupling.
 
 ``make rules`` measures two of the kit's rules on the built GDS with ``layout/rules.py``:
 
