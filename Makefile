@@ -33,7 +33,7 @@ crossings: netlists
 # the drawn ptat core and loop amplifier; kit cells come in read-only, so the GDS keeps their layers
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout rules extract
+.PHONY: layout rules extract coupling
 
 layout: build/layout/ptat.gds build/layout/chopamp.gds
 
@@ -72,3 +72,8 @@ edge-runaway: netlists
 	cd tests/cases/edge_runaway && PDK=ihp-sg13g2 LD_PRELOAD=$(CURDIR)/build/edge_runaway/probe.so \
 		ngspice -b edge_runaway.sp 2>&1 | grep -a -E "OSDI|too small" | cut -c1-200 || true
 	rm -f tests/cases/edge_runaway/.spiceinit
+
+# wiring capacitance from the chopamp nets between the choppers to the clocks, in fF
+coupling: build/layout/chopamp.gds
+	signoff extract signoff/chopamp.toml chopamp
+	$(PYTHON_EXE) layout/coupling.py build/extracted/chopamp.spice
