@@ -43,8 +43,14 @@ renable enable_source EN 1k
 vspeed speed_source 0 {speed*vddd}
 rspeed speed_source SPEED 1k
 
-* chip clock held low for the frozen periods, then 2 ns edges
-vclock clock_source 0 pulse(0 {vddd} {clock_start} 2n 2n {duty*clock_period - 2n} {clock_period})
+* chip clock held low for the frozen periods, then 2 ns edges, drawn as four quarter-swing pulses
+* in series so that every quarter of every edge is a breakpoint. With plain 2 ns edges ngspice
+* took a nanosecond of an edge in one step, the Newton iteration ran away in clkgen and 7 of 8 runs
+* at ff_hot in low power stopped (design note "Clocked transients stopping in the simulator").
+vclock0 clock_source clock_1 pulse(0 {vddd/4} {clock_start} 0.5n 0.5n {duty*clock_period + 1n} {clock_period})
+vclock1 clock_1 clock_2 pulse(0 {vddd/4} {clock_start + 0.5n} 0.5n 0.5n {duty*clock_period} {clock_period})
+vclock2 clock_2 clock_3 pulse(0 {vddd/4} {clock_start + 1n} 0.5n 0.5n {duty*clock_period - 1n} {clock_period})
+vclock3 clock_3 0 pulse(0 {vddd/4} {clock_start + 1.5n} 0.5n 0.5n {duty*clock_period - 2n} {clock_period})
 rclock clock_source CLK 1k
 
 * Wiring of the logic pins. Without it each pin is 1 kohm into a few fF of lv gate (a 2 ps node),

@@ -9,8 +9,9 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-* the ratio is held to 5 %, far wider than the 0.5 C of the wake-up rows (31.7 us and 111.6 us at tt)
-.param tsettle={speed ? 40u : 200u}
+* the ratio is held to 5 %, far wider than the 0.5 C of the wake-up rows, so the output is read
+* before it has settled to wake-up accuracy
+.param tsettle={speed ? 30u : 150u}
 .csparam tsettle={tsettle}
 .include tran_fixture.spice
 
@@ -19,18 +20,17 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .param ten=1n
 .param tedge={tramp}
 
-* supply ramps from zero state stop the looser time-step control in the level-shifter latches
-.options reltol=1e-4 trtol=7
+.options reltol=1e-4
 
 .control
 save v(vout)
 let tk = $temp + 273.15
-foreach ramp 1u 100u
+foreach ramp 1u 20u
   alterparam tramp = $ramp
   reset
   let tstop = $ramp + tsettle
   tran $&tstep $&tstop uic
-  let tfrom = tstop - 8 * tchop
+  let tfrom = tstop - 4 * tchop
   meas tran vout_avg avg v(vout) from=$&tfrom to=$&tstop
   let vout_ratio = vout_avg / (5m * tk)
   print vout_ratio

@@ -20,9 +20,9 @@ Two separate faults were found.
   under 1 mK of rise, so each unit has ``selft=0`` in the schematic (and in the netlist of the drawn
   cell). The terr bench on the nominal circuit, at every corner and at -40, 27, 85 and 105 C,
   moved by 0.0019 to 0.0030 K between the two settings.
-* A Newton iteration that runs away at a logic edge. A shared library loaded into ngspice in place
-  of nothing but its OSDI descriptors (it wraps each model's ``eval`` and prints the first instance
-  whose residuals are not finite) was run on chopofs at ff_hot in low power, sample 1, and on a
+* A Newton iteration that runs away at a logic edge. A small preload library
+  (``tests/cases/edge_runaway/probe.c``) wraps the ``eval`` function of each OSDI model and prints
+  the first instances whose residuals are not finite, with their terminal voltages. It was run on chopofs at ff_hot in low power, sample 1, and on a
   deck of the CLK and EN shifters with clkgen alone. In both, the first step that fails is an
   ordinary one about a nanosecond into a CLK edge. Its iterations do not converge, and the node
   voltages of clkgen grow over them to tens of volts (the internal bulk nodes of the PSP model
@@ -67,5 +67,28 @@ What was tried
      - loop_residual at tt in fast mode; function at tt in low power
      - the loop_residual run still stops, at 7.6 us; the function run passes its former stop
 
-The whole-sensor runs that still stop are listed by row in ``signoff/pending``, from the
-clean-clone CI run named there. A stopped run gives no figure, so its row is not measured.
+   * - a step cap of 100, 50, 20 and 10 ns (was 100 ns)
+     - chopofs at ff_hot in low power, 8 samples, schematic (the failing set: 6 of 8 stop at 100 ns)
+     - 6, 2, 0 and 0 of 8 stop; run time 33 s at 100 ns, 41 s at 20 ns, 47 s at 10 ns (one run)
+   * - truncation-error factor trtol 3 (was 7), 100 ns cap
+     - the same 8 runs; chopofs at tt in fast mode sample 8, which stopped at 8.002 us with 20 ns
+     - none stop; 44 s against 33 s for the run that ended before
+   * - 5 fF cshunt (was 1 fF); CLK as a PWL with pieces repeated by ``r=``
+     - the same 8 runs
+     - 3 of 8 stop in each
+   * - CLK as four quarter-swing PULSE sources in series, trtol 7, 100 ns cap (chopofs) and 20 ns
+       (fast)
+     - the same 8 runs; chopofs at tt in fast mode, 8 samples (sample 8 stopped before); loopres at
+       tt in fast mode (stopped at 7.6 us); function at tt in low power (stopped at 186.1 us)
+     - none stop; kept in chopofs and in the transient fixture
+
+The last remedy is the one kept. A PWL source repeated with ``r=`` gives ngspice a breakpoint only
+at the start of each repetition, so after the first period the four pieces of an edge no longer
+restart the step: the stopped loopres run had tried to cross the whole 2 ns CLK edge from 7.600 to
+7.602 us in one step (the probe shows the runaway at t = 7.602 us). A PULSE source gives a
+breakpoint at each corner in every period, so four quarter-swing pulses in series draw the same
+four-piece edge with a breakpoint at each piece. The first step after a breakpoint is a tenth of
+the 0.5 ns piece, and the Newton iteration never has to follow a whole inverter transition in one
+step. trtol 3 also worked on its set but costs a third more time everywhere.
+
+The clean-clone CI run named in ``signoff/pending`` gives the stops that remain, by row.
