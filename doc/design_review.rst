@@ -148,17 +148,25 @@ Review of the first circuit
    * - FC2
      - A third of the clocked runs stopped with "timestep too small".
      - Blocks every transient row
-     - Still open. The self-heating of the units is off (under 50 nW a unit), every logic edge of
-       the fixtures is drawn in four pieces, and the logic pins carry 50 fF of wiring; runs still
-       stop at clock edges (design note "Clocked transients stopping in the simulator").
-     - Every configuration's whole run; the stopped rows stand in ``signoff/pending``
+     - The cause is one failed Newton attempt at a clock edge. ngspice's OSDI load starts the retry
+       from the failed iterate, the iterations run away to megavolts in clkgen and PSP returns nan.
+       The CLK of both transient fixtures is four quarter-swing pulses in series, so every piece
+       of every edge is a breakpoint and the first step after it is 50 ps. The self-heating of
+       the units is off (under 50 nW a unit) and the logic pins carry 50 fF of wiring (design note
+       "Clocked transients stopping in the simulator", with its smallest deck and probe,
+       ``make edge-runaway``).
+     - Every configuration's whole run; any stopped row stands in ``signoff/pending``
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset
      - The second stage is built like the load units, so the Miller node sits at the level of the
        diode node and the output chopper no longer pumps charge into it (design note "Output
-       chopper between unequal drain levels"). Nominal residual under 10 uV at every corner.
-     - chopofs in both configurations; loop_residual
+       chopper between unequal drain levels"). Nominal residual under 10 uV at every corner. On
+       the drawn chopamp, end dummies gated from the drains and clock tracks beside the drain
+       tracks first gave 1 to 1.5 mV; the dummies are gone and the switch rows are shielded
+       (design note "Drawn loop amplifier"). The spread over mismatch still misses the row at ff_hot in
+       fast mode.
+     - chopofs in both configurations; loop_residual; ``make coupling``
    * - FC4
      - K1 = 81 makes the benches of the first circuit take hours.
      - Costs CI

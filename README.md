@@ -156,7 +156,7 @@ Sign off a configuration (CI runs all three):
 |---|---|
 | xschem | leaf schematics, netlisted into `build/xschem/` |
 | ngspice | every testbench, with the IHP SG13G2 models under `$PDK_ROOT` |
-| Magic, netgen, KLayout | the drawn ptat, its extraction, LVS and DRC (through signoff), and `layout/rules.py` |
+| Magic, netgen, KLayout | the drawn ptat and chopamp, their extraction, LVS and DRC (through signoff), `layout/rules.py` and `layout/coupling.py` |
 | signoff | the project's sign-off command; only its last line `SIGNOFF PASS` is signed off |
 | Python 3 with numpy, pytest | measurement scripts in `meas/` and their tests |
 
@@ -171,12 +171,12 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 |---|---|
 | `xschem/` | leaf schematics; `ptat_sch.py`, `chopamp_sch.py` and `clkgen_sch.py` typed the schematics beside them |
 | `spice/` | `martemp.spice`, the hand-written top level with estimated wire loads, and `cells.spice` |
-| `layout/` | `ptat.tcl` (Magic) and `rules.py` |
+| `layout/` | `ptat.tcl` and `chopamp.tcl` (Magic), `rules.py` (two kit rules measured on the GDS) and `coupling.py` (chopamp's clock coupling, `make coupling`) |
 | `benches/` | one ngspice testbench a row family, and the fixtures they share |
 | `meas/` | slope, ripple and settling measurements that the benches call |
 | `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `meas/`; `cases/` inputs, `faults/` planted-bug patches |
+| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`), `faults/` planted-bug patches |
 | `doc/` | design review, design notes, pictures |
 
 ## Design notes
@@ -185,6 +185,7 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 `doc/notes/` holds a short note on each design failure met so far, with its cause and fix: "Mirror
 units too small for the error budget", "Trim share of R2 on the K1 = 81 array", "Output chopper
 between unequal drain levels", "Logic pins of the chopofs bench", "Clocked transients stopping in
-the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Load mirror outside
+the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Drawn loop amplifier",
+"Load mirror outside
 the output chopper", "Chopper input charge on VB" and "Start-up relaxation without the Miller
 preset".
