@@ -155,7 +155,7 @@ Review of the first circuit
        the units is off (under 50 nW a unit) and the logic pins carry 50 fF of wiring (design note
        "Clocked transients stopping in the simulator", with its smallest deck and probe,
        ``make edge-runaway``).
-     - Every configuration's whole run; any stopped row stands in ``signoff/pending``
+     - Every configuration's whole run; in the clean-clone run of 59e4eda, ripple, startup, loopres and terr still have stopped runs, listed in ``signoff/pending``
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset

@@ -91,4 +91,36 @@ four-piece edge with a breakpoint at each piece. The first step after a breakpoi
 the 0.5 ns piece, and the Newton iteration never has to follow a whole inverter transition in one
 step. trtol 3 also worked on its set but costs a third more time everywhere.
 
-The clean-clone CI run named in ``signoff/pending`` gives the stops that remain, by row.
+What remains
+------------
+In the clean-clone CI run of 2026-12-26 (commit 59e4eda), with the drawn ptat and chopamp extracted,
+every run of chopofs (240 in two configurations), function, wake, idd, hbtv and clkgen ends. These
+still stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stopped runs
+     - where
+   * - ripple
+     - 19 of 60
+     - 12 at the operating point (EN high from the start), 7 within a nanosecond after the end of
+       a CLK edge, where clkgen's own nodes are still switching
+   * - startup
+     - 3 of 6
+     - in the 20 us supply ramp, at 12.12 us (tt, both modes) and 15.85 us (ff_hot, fast)
+   * - loopres
+     - 1 of 6
+     - at the operating point (ss_cold, fast)
+   * - terr
+     - 1 of 360
+     - at the operating point (ss_cold, -40 C, sample 16)
+
+The operating-point stops were rerun by hand with ngspice's own sparse solver in place of KLU, in
+the start-up file that signoff writes. The terr run then ends (err_c -0.33 C). Of four ripple runs,
+each run only to 1 or 8 us, past its operating point, three then start and the fourth (tt, fast,
+sample 2) still fails its operating point. An ordinary
+terr run takes 5.0 s with KLU and 5.1 s without, with the same result. The ripple run that stops
+6.10257 us into the run at ff_hot in low power stops there with and without KLU. Neither change is
+in the benches yet.

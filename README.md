@@ -8,9 +8,10 @@ error. The analog supply is 3.0-3.6 V on sg13_hv MOS, the controls come from a 1
 and the sensor is specified from -40 to 105 C. SPEED selects fast mode (read once per frame) or
 low-power mode (standby monitoring), and EN powers it down.
 
-This is release 0.2 in progress: the core array at K1 = 81, the corners and the mismatch run on the
-schematic, and the drawn ptat core. The drawn chopamp, the extraction in every bench, the control
-logic and the model come later; `signoff/pending` lists every part and row that is still open.
+This is release 0.2 in progress: the core array at K1 = 81, the drawn ptat and chopamp, whose
+extraction every bench of `signoff/martemp.toml` simulates, and the corners and mismatch run on
+that circuit. The control logic and the model come later; `signoff/pending` lists every part and
+row that is still open.
 
 ## Block diagram
 
@@ -41,60 +42,63 @@ smallest error over the three corners and four temperatures.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted by xschem, simulated in ngspice
-through `signoff` with kit resistors and capacitors and estimated wire loads), from the clean-clone
-CI run of 2026-12-25 on commit af63d8e, unless the last column names another run. "Worst" is the
-worst over tt, ss_cold and ff_hot. The verdict of `signoff/martemp.toml` in that run was SIGNOFF
-FAIL, because the rows whose runs stopped were not yet on the pending list; every row that is not
-met or not measured is now listed there, with its figures and reason, so the expected verdict is
-SIGNOFF OPEN, not SIGNOFF PASS. Many whole-sensor runs still stop in the simulator at a clock edge
-(design note "Clocked transients stopping in the simulator").
+Every figure below is from the clean-clone CI run of 2026-12-26 on commit 59e4eda, in which ptat and
+chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
+schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
+ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, and `signoff/martemp.toml`
+and `signoff/chopamp.toml` gave SIGNOFF FAIL: slope, supply_shift and chopamp's
+chop_offset/schematic missed and were not on the pending list, and four rows that were on it were
+met. The list was then brought in line with that run, so the verdict expected of both is SIGNOFF
+OPEN; that edit has not been run since.
 
-| row | limit | figure (schematic) | state |
+| row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
-| slope, worst | 4.975-5.025 mV/K | 5.0097 to 5.0169 mV/K | met |
-| temp_error, worst | within 5.0 C | 5.68 C (ff_hot, 105 C); 3.1 to 5.1 C elsewhere | pending |
-| chop_offset | within 60 uV | 26 of 120 runs stop; 38.5 to 74.8 uV at tt and ss_cold, 134 uV at ff_hot fast, on the runs that ended | pending |
-| frozen_offset (reported) | DR4: 4 mV | 2.25 to 2.47 mV, \|mean\| + 3 sigma, on the runs that ended | reported |
-| ripple | 2.5 mV | 16 of 60 runs stop; 0.07 to 0.17 mV mean + 3 sigma on the runs that ended, but one ss_cold sample at 21.9 mV | pending |
-| loop_residual (the project's own) | within 60 uV | -18.3 uV ff_hot fast, -1.3 to -0.01 uV low power; tt and ss_cold fast stop | pending |
-| wake_fast / wake_lp | 40 us / 400 us | 33.5 us (ff_hot) / 217.6 us (tt); the other runs stop | pending |
-| idd_fast / idd_lp | 130 uA / 30 uA | both runs stop | pending |
-| supply_shift, worst | within 0.25 C | 0.0125 C | met |
-| loop_pm, worst | 45 deg | 61.6 deg | met |
+| slope, worst | 4.975-5.025 mV/K | 5.010 to 5.017 mV/K at four corners; 6.361 (tt) and 4.972 (ff_hot) in fast mode, where one operating point of the sweep fell back to ngspice's transient start | pending |
+| temp_error, worst | within 5.0 C | 1 of 360 runs stops at its operating point; 5.68 C (ff_hot, 105 C) on the schematic in the run of af63d8e | pending |
+| chop_offset | within 60 uV | 86.4 uV (tt, low power) to 197.2 uV (ff_hot, fast), every run ends | pending |
+| frozen_offset (reported) | DR4: 4 mV | 2.20 mV at tt, fast, \|mean\| + 3 sigma | reported |
+| ripple | 2.5 mV | 19 of 60 runs stop; 0.05 to 0.17 mV at tt and ff_hot in low power, single samples at 11.5 to 15.2 mV | pending |
+| loop_residual (the project's own) | within 60 uV | -44.9 uV (ff_hot, fast) to 10.1 uV; the ss_cold fast run stops at its operating point | pending |
+| wake_fast / wake_lp | 40 us / 400 us | 34.8 to 44.97 us (ss_cold over) / 160.4 and 207.4 us, ss_cold not settled in 255 us | pending |
+| idd_fast / idd_lp | 130 uA / 30 uA | 75.5 uA / 23.3 uA (tt) | met |
+| supply_shift, worst | within 0.25 C | 0.0100 C at four corners; 66.4 C (ss_cold) and -44.1 C (ff_hot) in fast mode from the same operating-point fallback | pending |
+| loop_pm, worst | 45 deg | 61.2 deg | met |
 | buffer_pm, worst | 45 deg | 67.2 deg | met |
 | hbt_junction, worst | 1.5 V | 0.736 V | met |
-| function_tt / function_corners | within 5.0 C | -1.88 C (tt, low power), 1.09 C (ff_hot, fast); the other runs stop | pending |
-| startup | 0.95-1.05 | all six runs still running after signoff's 30 minutes | pending |
-| noise (stretch, estimate) | 0.02 C rms | 0.0186 to 0.0244 C rms | reported |
+| function_tt / function_corners | within 5.0 C | -1.32 C (tt, low power) / -1.32 to 3.97 C (ss_cold, low power) | met |
+| startup | 0.95-1.05 | 3 of 6 runs stop in the 20 us ramp; 1.0565 and 0.948 at ss_cold | pending |
+| noise (stretch, estimate) | 0.02 C rms | 0.0185 to 0.0244 C rms | reported |
 | chop_window (the project's own), worst | within 2 ns | 0.405 to 0.46 ns over 36 CLK cases | met |
 | chop_period (the project's own), worst | within 1 ns | -0.014 to 0.010 ns | met |
-| hbt_junction on the drawn ptat (signoff/ptat.toml), worst | 1.5 V | 0.758 V on the extraction | met |
+| hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold), SIGNOFF PASS | met |
+| chop_offset on the drawn chopamp (`signoff/chopamp.toml`) | within 60 uV | 197.2 uV (ff_hot, fast), the same 120 runs as martemp's chopofs; SIGNOFF FAIL in that run, as the row's schematic item was not yet listed | pending |
 
 ## CI cost
 
-Core-minutes per bench in the clean-clone CI run of 2026-12-25 (commit af63d8e, 8 cores, 4,398 s
-of wall time), summed from the file times of each run's deck and log:
+Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 59e4eda, 8 cores), summed
+from the file times of each run's deck and log:
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| martemp | chopofs | 120 | 109.4 |
-| martemp | startup | 6 | 91.3 (every run stopped at signoff's 30-minute limit) |
-| martemp | hbtv | 3 | 56.2 |
-| martemp | ripple | 60 | 48.2 |
-| martemp | terr | 360 | 26.5 |
-| martemp | clkgen | 36 | 21.8 |
-| martemp | loopres | 6 | 14.5 |
-| martemp | function | 6 | 14.1 |
-| martemp | wake | 6 | 13.8 |
-| martemp | idd | 2 | 3.6 |
-| martemp | slope, psr, loopstab, bufstab, noise | 27 | 3.2 |
-| ptat | junction | 3 | 2.3 |
-| chopamp | chopofs | 120 | 90.4 |
-| all | | 756 | 495 |
+| martemp | chopofs | 120 | 171.0 |
+| martemp | terr | 360 | 113.8 |
+| martemp | hbtv | 3 | 78.4 |
+| martemp | startup | 6 | 74.9 |
+| martemp | ripple | 60 | 73.9 |
+| martemp | function | 6 | 27.7 |
+| martemp | wake | 6 | 26.5 |
+| martemp | clkgen | 36 | 22.3 |
+| martemp | loopres | 6 | 19.9 |
+| martemp | idd | 2 | 10.4 |
+| martemp | slope, psr, bufstab, loopstab, noise | 27 | 8.1 |
+| ptat | junction | 3 | 2.9 |
+| chopamp | chopofs | 120 | 158.4 |
+| all | | 755 | 788.3 |
 
-That is about twice the 240 core-minutes that CI may take, so it stands in `signoff/pending`. On a
-2-core machine the run would not finish in CI's 120 minutes.
+That is more than three times the 240 core-minutes that CI may take, so it stands in
+`signoff/pending`. The run took 6,301 s of wall time on 8 cores, 4,956 s of it for martemp. On a 2-core
+machine the run would not finish in CI's 120 minutes.
+
 ## Drawn core
 
 `ptat` is drawn by one Magic script, `layout/ptat.tcl` (design note "Drawn ptat core"); `make
@@ -117,7 +121,26 @@ layout` writes `build/layout/ptat.gds`, and `make extract` writes Magic's extrac
 | Metal3 to Metal5, TopMetal2 wide-line rules | no line wide enough for the rule | `make rules` |
 
 `make rules` is the project's own measurement of those two rules (`layout/rules.py`); the kit's DRC
-in signoff remains the gate. chopamp is not drawn yet.
+in signoff remains the gate.
+
+`chopamp` is drawn by `layout/chopamp.tcl` (design note "Drawn loop amplifier"): the capacitors on
+the left, a Metal3 bus of one line a net in the middle, and the transistors in one column of rows on
+the right, with the pair and the loads as cross-coupled quads and both choppers' switches in
+identical rows. Every tie row and every switch row carries a Metal2 shield between its tracks, so
+each net between the choppers sees a phase line and its complement within 0.04 fF of each other
+(`make coupling`). Its own configuration, `signoff/chopamp.toml`, runs DRC, LVS, the planted layout
+fault and chopofs on the extraction.
+
+![chopamp layout](doc/img/chopamp_layout.png)
+
+| item | figure | run |
+|---|---|---|
+| size | 59,690 um2 | `signoff run signoff/chopamp.toml` (clean-clone CI) |
+| DRC (kit KLayout deck) | no violation | same |
+| LVS (Magic and netgen) | the schematic's devices and ports match | same |
+| planted layout fault (SIN4 gated by P1 instead of P2) | caught by LVS | same |
+| LU.b, N+ outside NWell to a substrate tie | worst 7.75 um (rule: at most 20 um) | `make rules` |
+| Metal2 and Metal3 beside lines wider than 0.39 um | least 0.400 and 0.600 um (rule: at least 0.24 um) | `make rules` |
 
 ## Pins
 
@@ -187,5 +210,5 @@ units too small for the error budget", "Trim share of R2 on the K1 = 81 array", 
 between unequal drain levels", "Logic pins of the chopofs bench", "Clocked transients stopping in
 the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Drawn loop amplifier",
 "Load mirror outside
-the output chopper", "Chopper input charge on VB" and "Start-up relaxation without the Miller
-preset".
+the output chopper", "Chopper input charge on VB", "Start-up relaxation without the Miller
+preset" and "Operating points of the extracted ptat in fast mode".
