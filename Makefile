@@ -37,12 +37,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/ptat.gds build/layout/chopamp.gds
 
-build/layout/ptat.gds: layout/ptat.tcl
+build/layout/ptat.gds: layout/ptat.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/ptat.log 2>&1 </dev/null
 	@grep -q "^ptat written" build/layout/ptat.log || { rm -f $@; echo "magic did not finish; see build/layout/ptat.log" >&2; exit 1; }
 
-build/layout/chopamp.gds: layout/chopamp.tcl
+build/layout/chopamp.gds: layout/chopamp.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopamp.tcl > build/layout/chopamp.log 2>&1 </dev/null
 	@grep -q "^chopamp written" build/layout/chopamp.log || { rm -f $@; echo "magic did not finish; see build/layout/chopamp.log" >&2; exit 1; }
