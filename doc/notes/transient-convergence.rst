@@ -122,5 +122,10 @@ the start-up file that signoff writes. The terr run then ends (err_c -0.33 C). O
 each run only to 1 or 8 us, past its operating point, three then start and the fourth (tt, fast,
 sample 2) still fails its operating point. An ordinary
 terr run takes 5.0 s with KLU and 5.1 s without, with the same result. The ripple run that stops
-6.10257 us into the run at ff_hot in low power stops there with and without KLU. Neither change is
-in the benches yet.
+6.10257 us into the run at ff_hot in low power stops there with and without KLU. The whole ripple
+bench at tt without KLU (``signoff sim signoff/martemp.toml ripple --corner tt --samples 10``, the
+fixture's klu option taken out by hand) then stopped at the operating point in 4 of 10 fast-mode
+runs, against 1 of 10 with KLU in the CI run, and at the same CLK edge in low power. Dropping KLU
+is therefore not the remedy for the whole sensor, and the benches keep it. The operating point with
+EN high from the start has several solutions (the latches of clkgen and the shifters, the start-up
+circuit), and the node guesses do not yet pin all of them.
