@@ -35,6 +35,11 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 * the print step also caps the time step; the clock edges are breakpoints
 .csparam max_step={speed > 0.5 ? 20n : 100n}
 
+* Truncation-error factor 15 (ngspice's default is 7) with reltol 1e-4: on five runs (tt nominal in
+* both speeds, ff_hot samples 1 and 2 in fast mode and 2 in low power) the offset moved by 0.02 to
+* 0.36 uV and the run time fell by a fifth to two fifths
+.options trtol=15
+
 * supplies and logic pins, 1 kohm sources
 vsupply VDD 0 {vdd}
 vlogic VDDD 0 {vddd}

@@ -18,12 +18,15 @@ martemp bipolar junctions: vdd first with vddd absent, vddd, EN, SPEED down and 
 .param tslow=30u
 .param tfast=45u
 .param toff=60u
+.csparam supply={vdd}
 
-* vddd rising under a held input stops the looser time-step control
-.options reltol=1e-4 trtol=7
+* the transient fixture's tolerances: with every logic edge drawn in four pieces the run ends at the
+* three corners in about 5 minutes, against 26 with reltol 1e-4 and trtol 7; it gives 0.630, 0.736
+* and 0.499 V at tt, ss_cold and ff_hot (runs of 2026-12-26), where the tighter run gave 0.736 V
+* worst (CI run of 59e4eda)
 
 .control
-save v(xdut.xcore.xanalog.xptat.va) v(xdut.xcore.xanalog.xptat.q2) i(vdd)
+save v(xdut.xcore.xanalog.xptat.va) v(xdut.xcore.xanalog.xptat.q2) i(vdd) v(xdut.xcore.p1)
 tran $&tstep 70u
 meas tran va_max max v(xdut.xcore.xanalog.xptat.va)
 meas tran q2_max max v(xdut.xcore.xanalog.xptat.q2)
@@ -33,5 +36,12 @@ meas tran i_novddd avg i(vdd) from=2u to=4.5u
 let vmax_v = max(max(va_max, q2_max), -min(va_min, q2_min))
 let idd_novddd_ua = -i_novddd * 1e6
 print va_max q2_max vmax_v idd_novddd_ua
+
+* the chopper period in fast mode, 20 to 29 us, shows that the chopper runs after EN rises
+let half = supply / 2
+meas tran p1_first when v(xdut.xcore.p1) = $&half rise=1 td=20u
+meas tran p1_last when v(xdut.xcore.p1) = $&half rise=8 td=20u
+let chop_period_ns = (p1_last - p1_first) / 7 * 1e9
+print chop_period_ns
 .endc
 .end

@@ -13,6 +13,7 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 * before it has settled to wake-up accuracy
 .param tsettle={speed ? 30u : 150u}
 .csparam tsettle={tsettle}
+.csparam supply={vdd}
 .include tran_fixture.spice
 
 * EN rises with the supplies
@@ -20,10 +21,13 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .param ten=1n
 .param tedge={tramp}
 
-.options reltol=1e-4
+* ngspice's own truncation-error factor 7 in place of the fixture's 40: with 40, clkgen's nodes ran
+* away a CLK edge into the 20 us ramp (tt, fast, at 12.12 us, VDD near 2 V), as at the edges of
+* design note "Clocked transients stopping in the simulator"; with 7 that run ends
+.options reltol=1e-4 trtol=7
 
 .control
-save v(vout)
+save v(vout) v(xdut.xcore.p1)
 let tk = $temp + 273.15
 foreach ramp 1u 20u
   alterparam tramp = $ramp
@@ -34,6 +38,12 @@ foreach ramp 1u 20u
   meas tran vout_avg avg v(vout) from=$&tfrom to=$&tstop
   let vout_ratio = vout_avg / (5m * tk)
   print vout_ratio
+  * the chopper period over the averaging window shows that the chopper runs
+  let half = supply / 2
+  meas tran p1_first when v(xdut.xcore.p1) = $&half rise=1 td=$&tfrom
+  meas tran p1_last when v(xdut.xcore.p1) = $&half rise=3 td=$&tfrom
+  let chop_period_ns = (p1_last - p1_first) / 2 * 1e9
+  print chop_period_ns
 end
 .endc
 .end

@@ -26,7 +26,7 @@ reset
 set temp = $t
 
 * phase 1 solved from the node guesses, phase 2 continued from it in the same load
-save v(vout) v(xdut.vptat) v(xdut.vb) v(xdut.xptat.q2)
+save v(vout) v(xdut.vptat) v(xdut.vb) v(xdut.vam) v(xdut.xptat.q2)
 dc vph 1 0 -1
 let vout_avg = mean(v(vout))
 let err_held = vout_avg / 5m - ($t + 273.15)
@@ -37,6 +37,18 @@ let err_held = vout_avg / 5m - ($t + 273.15)
 let gain = mean(v(xdut.vptat) / (v(xdut.vb) - v(xdut.xptat.q2)))
 let residual_c = 60u * gain / 5m
 let err_c = err_held >= 0 ? err_held + residual_c : err_held - residual_c
-print err_held residual_c err_c
+
+* Where the direct solution and gmin and source stepping fail, ngspice takes the last state of a
+* 10 us transient from power-up, in which the held-phase loop still rings (design note "Operating
+* points of the dc benches"; a 300 us transient made the bench cost 235 core-minutes and still
+* stopped in 8 runs). A state with VB more than 10 mV from VAM, five times the amplifier's frozen
+* offset at 3 sigma, is not the sensor's operating point, and the run prints no temperature error.
+let balance_mv = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
+print balance_mv
+if balance_mv > 10
+  echo "error: the loop is out of regulation at the solved point, VB - VAM reaches $&balance_mv mV"
+else
+  print err_held residual_c err_c
+end
 .endc
 .end

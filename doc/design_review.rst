@@ -155,7 +155,7 @@ Review of the first circuit
        the units is off (under 50 nW a unit) and the logic pins carry 50 fF of wiring (design note
        "Clocked transients stopping in the simulator", with its smallest deck and probe,
        ``make edge-runaway``).
-     - Every configuration's whole run; in the clean-clone run of 59e4eda, ripple, startup, loopres and terr still have stopped runs, listed in ``signoff/pending``
+     - Every configuration's whole run; in the clean-clone run of 59e4eda, ripple, startup, loopres and terr still have stopped runs, listed in ``signoff/pending``. startup runs with ngspice's own trtol 7, with which its 20 us ramp at tt in fast mode, stopped at 12.12 us with clkgen's nodes running away, ends (run by hand, 2026-12-26)
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset
@@ -171,8 +171,11 @@ Review of the first circuit
      - K1 = 81 makes the benches of the first circuit take hours.
      - Costs CI
      - terr, slope and psr solve both phases in one load from node guesses that avoid gmin
-       stepping; transient runs are shortened, cap their step per speed and use klu; chopofs holds
-       chopamp alone. The run is still over the budget, which stands in ``signoff/pending``.
+       stepping where the direct solution converges; transient runs are shortened, cap their step
+       per speed and use klu; chopofs holds chopamp alone and runs with trtol 15 (offset moved by
+       at most 0.36 uV on five runs); hbtv runs at the transient fixture's tolerances (26 to about 5
+       minutes a run, the same figures at the three corners). The run is still over the budget,
+       which stands in ``signoff/pending``.
      - The README's core-minute table from the clean-clone CI
    * - FC5
      - The leaf schematics were grids of devices joined by net labels.
@@ -190,7 +193,10 @@ Review of the first circuit
      - terr alone would take about 94 core-minutes.
      - Costs CI
      - terr solves both phases in one load, the second continued from the first by a dc sweep of
-       the phase drivers, about 4 s a run at K1 = 81.
+       the phase drivers, about 2 s a run at K1 = 81 where the direct solution converges. At 85 to
+       105 C and at some -40 C samples it does not, and a run takes 15 to 30 s of gmin and source
+       stepping; a run that ends on ngspice's 10 us transient fallback is rejected by the bench's
+       own balance check (design note "Operating points of the dc benches").
      - The README's core-minute table
    * - RV2
      - chopofs on chopamp alone cannot see a residual that returns through the core.

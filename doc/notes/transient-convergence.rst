@@ -129,3 +129,23 @@ runs, against 1 of 10 with KLU in the CI run, and at the same CLK edge in low po
 is therefore not the remedy for the whole sensor, and the benches keep it. The operating point with
 EN high from the start has several solutions (the latches of clkgen and the shifters, the start-up
 circuit), and the node guesses do not yet pin all of them.
+
+Second session of 2026-12-26
+----------------------------
+* **startup, the 20 us ramp.** The run at tt in fast mode, rerun by hand with only the 20 us ramp,
+  stops at 12.12 us (VDD near 2 V), 18.7 ns after the end of a CLK edge. The OSDI probe shows the
+  same runaway as above: clkgen's nodes pass 50 V and reach 12.6 kV within the failing step. With the
+  transient fixture's truncation-error factor 40 replaced by ngspice's 7 the run passes the ramp and
+  ends (ratio 0.98469, 902 s on a loaded machine); with the fixture's reltol 1e-3 in place of
+  1e-4 the 1 us ramp stops too (tt, fast, at 0.61 us in the EN shifter). startup now runs with
+  reltol 1e-4 and trtol 7.
+* **Operating points with EN high from the start.** The ripple deck was copied and its transient
+  replaced by an operating point alone, for all 60 runs
+  (``signoff sim signoff/martemp.toml ripple`` in the copy). With the node guesses of the dc
+  fixture (fitted to the solved extracted core) in place of the transient fixture's, 15 of 60
+  operating points failed (3 and 6 at ss_cold in fast and low-power mode, 6 at ff_hot in fast
+  mode), against 12 in the CI run with the old guesses; with ngspice's fallback transient
+  lengthened to 1 ms in 1 us steps, more failed (2 of 10 at tt in fast mode, which had all
+  passed), with "timestep too small" in the fallback transient. Neither change was kept. The held
+  phase rings for about 120 us after a start from the guesses (design note "Operating points of the
+  dc benches"), so a fallback transient of 10 us ends anywhere on that swing.

@@ -211,4 +211,4 @@ between unequal drain levels", "Logic pins of the chopofs bench", "Clocked trans
 the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Drawn loop amplifier",
 "Load mirror outside
 the output chopper", "Chopper input charge on VB", "Start-up relaxation without the Miller
-preset" and "Operating points of the extracted ptat in fast mode".
+preset" and "Operating points of the dc benches".
