@@ -73,6 +73,15 @@ edge-runaway: netlists
 		ngspice -b edge_runaway.sp 2>&1 | grep -a -E "OSDI|too small" | cut -c1-200 || true
 	rm -f tests/cases/edge_runaway/.spiceinit
 
+# one npn13G2 unit as a diode: the direct operating point fails at 105 and 125 C, continuation
+# in temperature does not (design note "Operating points of the dc benches")
+.PHONY: hot-op
+hot-op:
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/hot_operating_point/.spiceinit
+	cd tests/cases/hot_operating_point && PDK=ihp-sg13g2 ngspice -b diode.sp 2>&1 | \
+		grep -a -E "^Doing|^v\(va|failed -" || true
+	rm -f tests/cases/hot_operating_point/.spiceinit
+
 # wiring capacitance from the chopamp nets between the choppers to the clocks, in fF
 coupling: build/layout/chopamp.gds
 	signoff extract signoff/chopamp.toml chopamp

@@ -18,6 +18,10 @@ vinj BUFINN VOUT dc 0 ac 1
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
+* Where the direct solution fails, ngspice steps gmin, then the sources, and last takes the state
+* of a transient from power-up; its default 10 us ends while the loop still rings, so that
+* transient runs 1 ms in 1 us steps (design note "Operating points of the dc benches")
+optran 1 1 1 1u 1m 0
 set t = $temp
 alterparam tg = $t
 reset

@@ -20,6 +20,12 @@ xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_anal
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
+* Only a Newton solution (direct, gmin or source stepping) is taken. ngspice's last fallback, the
+* state 10 us into a transient from power-up, finds the held-phase loop still ringing, and the
+* ringing passes through balance, so the check below cannot tell such a state from the operating
+* point; a 300 us transient made the bench cost 235 core-minutes and still stopped in 8 runs (design
+* note "Operating points of the dc benches"). With the fallback off, such a run gives no value.
+optran 1 1 1 0 0 0
 set t = $temp
 alterparam tg = $t
 reset
@@ -38,11 +44,8 @@ let gain = mean(v(xdut.vptat) / (v(xdut.vb) - v(xdut.xptat.q2)))
 let residual_c = 60u * gain / 5m
 let err_c = err_held >= 0 ? err_held + residual_c : err_held - residual_c
 
-* Where the direct solution and gmin and source stepping fail, ngspice takes the last state of a
-* 10 us transient from power-up, in which the held-phase loop still rings (design note "Operating
-* points of the dc benches"; a 300 us transient made the bench cost 235 core-minutes and still
-* stopped in 8 runs). A state with VB more than 10 mV from VAM, five times the amplifier's frozen
-* offset at 3 sigma, is not the sensor's operating point, and the run prints no temperature error.
+* A state with VB more than 10 mV from VAM, five times the amplifier's frozen offset at 3 sigma, is
+* not the sensor's operating point, and the run prints no temperature error.
 let balance_mv = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
 print balance_mv
 if balance_mv > 10

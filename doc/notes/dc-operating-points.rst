@@ -28,10 +28,22 @@ Three faults were found, one of the bench and two of the simulation.
   (``tests/cases/edge_runaway/probe.c`` changed to print the flags that each ``eval`` returns)
   shows no MOS or resistor model reporting a limited step. What holds the iteration back is thus a
   convergence test of a built-in device whose internal nodes the table does not list; the
-  npn13G2 units (ngspice's VBIC) are the only built-in nonlinear devices of the deck. Which of their
-  currents fails the test is not found. At tt the iteration converged at 90 and 100 C and failed
-  at 85 and 105 C, so the set of failing points has no simple bound. Continuation in temperature
-  from 27 C in steps of 13 to 39 K failed at every hot step as well.
+  npn13G2 units (ngspice's VBIC) are the only built-in nonlinear devices of the deck. At tt the
+  iteration converged at 90 and 100 C and failed at 85 and 105 C, so the set of failing points has
+  no simple bound. Continuation in temperature from 27 C in steps of 13 to 39 K failed at the last
+  step to 105 C as well.
+
+  The smallest deck that shows it is one npn13G2 unit as a diode at 74 nA, the Q1 unit current
+  (``tests/cases/hot_operating_point/diode.sp``, ``make hot-op``): with gmin and source stepping
+  and the transient fallback switched off, the direct solution converges from -40 to 100 C and
+  fails at 105 and 125 C, while a dc sweep of the temperature from 27 C in 1 K steps reaches
+  125 C. Tolerances do not change it (reltol 1e-2, abstol 1e-15 to 1e-9, vntol 1e-3, itl1 1000,
+  gmin 1e-10). In a copy of the kit's model, each run by hand, setting ibcip (the ideal
+  base-collector current of the parasitic transistor) or rci to zero made both temperatures
+  converge; setting isp, rs, gamm, ibcnp or ibeip to zero, or gmin to 1e-15, made 105 C converge;
+  ikp at 1e-4 (the kit has 0), ibenp or avc1 at zero changed nothing. So a small change anywhere in
+  the model moves the failing points, as the mismatch samples do in the full deck. The kit's model
+  is used unchanged.
 * **ngspice's transient fallback is 10 us long.** After gmin and source stepping fail, ngspice runs
   a transient from power-up for 10 us (its default ``optran 1 1 1 100n 10u 0``) and keeps its last
   state as the operating point. The loop has not settled by then: at tt, 105 C it left VPTAT at
@@ -53,14 +65,23 @@ error in place of its figure, so the run gives no value. At tt, 105 C, 30 mismat
 whose operating point Newton found (direct, gmin or source stepping) had VB - VAM within 0.05 to
 1.44 mV, and each of the 10 runs that fell through to the 10 us transient had 27.7 to 32.0 mV.
 
-slope and psr, six runs each, also set ``optran 1 1 1 1u 1m 0`` before their analyses, so that
-their fallback transient runs 1 ms in 1 us steps, past the ringing, in both speeds. terr keeps
-ngspice's 10 us: with 300 us in 1 us steps over all 360 runs (run by hand on 2026-12-26), 107 runs
-fell through to the transient, 8 of them (all at -40 C) stopped in it with "timestep too small",
-4 at tt, 27 C ended at states 37 to 170 C off after 180 to 345 s each, and the bench took 235
-core-minutes. Retrying the solution with the node guesses of a temperature 8 K higher or lower
-rescued 1 of 3 rejected samples at 40 to 70 s a run. So terr's runs without a Newton solution
-give no value, which stands in ``signoff/pending``.
+The check alone is not enough, since the ringing passes through balance. In the clean-clone CI run
+of 75392ec, 49 terr runs that ended on the 10 us transient passed it, and 14 of them gave errors of
+5.0 to 7.9 C and -22 to -41 C; none of the 253 runs that Newton solved was beyond 5 C. terr
+therefore takes only a Newton solution (``optran 1 1 1 0 0 0`` switches the transient fallback
+off), and a run without one gives no value. A fallback of 300 us in 1 us steps was tried on all
+360 runs by hand: 107 fell through to it, 8 of them (all at -40 C) stopped in it with "timestep too
+small", 4 at tt, 27 C ended at states 37 to 170 C off after 180 to 345 s each, and the bench took
+235 core-minutes. Retrying the solution with the node guesses of a temperature 8 K higher or lower
+rescued 1 of 3 rejected samples at 40 to 70 s a run.
+
+slope, psr, loopstab, bufstab and noise, six runs or fewer each, set ``optran 1 1 1 1u 1m 0``
+before their analyses, so that their fallback transient runs 1 ms in 1 us steps, past the ringing,
+in both speeds. On 8 terr samples at ff_hot, 105 C, 300 us and 1 ms gave the same error to 1e-6 C,
+and at tt, 105 C the settled transient gives VOUT within 5 nV of the point that source stepping
+converged to. At ff_hot in fast mode the 10 us state had given 81.3 deg for loop_pm and 81.6 deg
+for buffer_pm (CI run of 75392ec), where the settled state gives 76.6 and 84.2 deg
+(``signoff sim`` after the change).
 
 psr solved both phases at 3.0 V and then at 3.6 V in one sweep of both sources. At ss_cold in fast
 mode its first point then failed in every method, and the fallback transient stopped with "timestep
@@ -86,7 +107,9 @@ chopamp, nominal circuit:
      - 66.4 C (ss_cold, fast), -44.1 C (ff_hot, fast)
      - -0.000075 to 0.0131 C at every corner and speed
 
-terr's figures are in the README from the clean-clone CI run.
+In the CI run of 75392ec, the 253 terr runs that Newton solved give |mean| + 3 sigma of 2.3 to
+4.8 C at every corner and temperature, but at ff_hot only 5 of 30 samples at 85 C and 8 at 105 C
+are among them.
 
 In the 300 us trial, 107 of the 360 terr runs fell through to the transient (47 at 105 C, 31 at 85
 C, 19 at -40 C and 10 at 27 C) and 101 more needed source stepping; a run that converges directly

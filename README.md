@@ -166,6 +166,7 @@ in the state that its first rising CLK edge after EN leaves.
     make run             # the sensor at the typical corner in both speeds
     make test            # tests of the measurement scripts
     make crossings       # the crossings beyond the locked corners (outside CI)
+    make hot-op          # one npn13G2 unit: the direct operating point at hot temperatures
 
 Sign off a configuration (CI runs all three):
 
@@ -199,7 +200,7 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 | `meas/` | slope, ripple and settling measurements that the benches call |
 | `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`), `faults/` planted-bug patches |
+| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`, and `hot_operating_point/`, one npn13G2 unit whose direct operating point fails at 105 C, `make hot-op`), `faults/` planted-bug patches |
 | `doc/` | design review, design notes, pictures |
 
 ## Design notes
