@@ -30,11 +30,12 @@ ac dec 20 1 100meg
 let loop = -v(pga) / v(pg)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
-let dc_sign = real(loop[0]) > 0 ? 1 : -1
+* "gt", not ">": in a let command ngspice reads "> 0" as output sent to a file named 0
+let dc_sign = real(loop[0]) gt 0 ? 1 : -1
 meas ac f_cross when gain_db = 0 fall = 1
 meas ac phase_cross find phase_deg at = f_cross
 meas ac gain_low find gain_db at = 1
-let pm_deg = dc_sign > 0 ? 180 + phase_cross : -180
+let pm_deg = dc_sign gt 0 ? 180 + phase_cross : -180
 print dc_sign gain_low f_cross pm_deg
 .endc
 .end

@@ -52,7 +52,8 @@ let shift_c = (vout_avg - {$low_plot}.vout_avg) / 5m
 * a state with VB more than 10 mV from VAM is not the sensor's operating point (see terr)
 let balance_high = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
 let balance_low = {$low_plot}.balance_mv
-let balance_mv = balance_high > balance_low ? balance_high : balance_low
+* "gt", not ">": in a let command ngspice reads "> name" as output sent to a file
+let balance_mv = balance_high gt balance_low ? balance_high : balance_low
 print balance_mv
 if balance_mv > 10
   echo "error: the loop is out of regulation at a solved point, VB - VAM reaches $&balance_mv mV"

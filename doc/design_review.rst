@@ -155,7 +155,11 @@ Review of the first circuit
        the units is off (under 50 nW a unit) and the logic pins carry 50 fF of wiring (design note
        "Clocked transients stopping in the simulator", with its smallest deck and probe,
        ``make edge-runaway``).
-     - Every configuration's whole run; in the clean-clone run of 59e4eda, ripple, startup, loopres and terr still have stopped runs, listed in ``signoff/pending``. startup runs with ngspice's own trtol 7, with which its 20 us ramp at tt in fast mode, stopped at 12.12 us with clkgen's nodes running away, ends (run by hand, 2026-12-26)
+     - Every configuration's whole run. startup runs with ngspice's own trtol 7, with which every
+       startup run ends (its 20 us ramp had stopped at tt in both modes and at ff_hot in fast
+       mode). In the clean-clone run of 8c15df0, ripple and loopres still have stopped runs and
+       terr has runs without a Newton solution, listed in ``signoff/pending`` (design note
+       "Operating points of the dc benches", ``make hot-op``)
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset

@@ -16,11 +16,13 @@ Three faults were found, one of the bench and two of the simulation.
 
 * **The fast-mode FASTHB level of the dc fixture.** The fixture drove FASTHB with
   ``V={1-speed}*V(VDD)``. ngspice put the braced expression into the behavioural source as text,
-  so the source read ``1-speed*V(VDD)``: -2.3 V at 3.3 V in fast mode (``print v(fasthb)`` in a
-  deck run by hand at tt, 27 C). Every dc bench in fast mode (slope, terr, psr, loopstab, bufstab,
-  noise) thus held the gate of rcfilt's PMOS bypass switch 4.2 V below its source. The source is
-  now ``V=(1-{speed})*V(VDD)``, which prints 0 V. The transient benches take FASTHB from lvlshift
-  and never had the fault.
+  so the source read ``1-speed*V(VDD)``: -2.3 V at 3.3 V in fast mode and 1 V in low power
+  (``print v(fasthb)`` in decks run by hand). Every dc bench in fast mode (slope, terr, psr,
+  loopstab, bufstab) thus held the gate of rcfilt's PMOS bypass switch 4.2 V below its source, and
+  in low power (the same benches and noise) about 0.5 V below it, where the switch should be off;
+  the low-power noise figures of the CI runs before and after the change agree (0.0185 to 0.0244 C
+  rms). The source is now ``V=(1-{speed})*V(VDD)``, which prints 0 V and 3.3 V. The transient
+  benches take FASTHB from lvlshift and never had the fault.
 * **The direct solution at 85 to 105 C.** At tt, 105 C, nominal circuit, the direct Newton iteration
   does not end, even started from the converged node voltages of every node, with itl1 = 1000,
   reltol 1e-2, abstol 1e-8, without the node guesses or without KLU. Over its last two iterates no
@@ -88,6 +90,16 @@ mode its first point then failed in every method, and the fallback transient sto
 too small", where the same point in a sweep of the phase alone converged directly (2 s). psr now
 solves each supply in its own sweep of the phase, after a reset with node guesses for that supply,
 and subtracts the two means.
+
+Two comparisons in ngspice's control language
+---------------------------------------------
+In a ``let`` command ngspice reads ``>`` as output sent to a file: ``let dc_sign = real(loop[0]) > 0
+? 1 : -1`` wrote an empty file named 0 into each run folder of loopstab and bufstab and set dc_sign
+to 1 for any nonzero loop gain, and ``let pm_deg = dc_sign > 0 ? ...`` took the margin whatever the
+sign; in a small deck run by hand, ``let s = y > 0 ? 1 : -1`` with y = -1 gives 1 and ``y >= 0``
+gives -1. The guard against positive feedback thus did nothing (every nominal loop has positive gain
+at 1 Hz, so no figure moved). psr's balance check, written the same way, read only the 3.6 V
+solution. The three lines now use ``gt``; ``if`` conditions and ``>=`` were not affected.
 
 Figures after the remedy
 ------------------------

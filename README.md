@@ -42,62 +42,70 @@ smallest error over the three corners and four temperatures.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-26 on commit 59e4eda, in which ptat and
-chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
+Every figure below is from the clean-clone CI run of 2026-12-26 on commit 8c15df0, in which ptat
+and chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
 schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
 ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, and `signoff/martemp.toml`
-and `signoff/chopamp.toml` gave SIGNOFF FAIL: slope, supply_shift and chopamp's
-chop_offset/schematic missed and were not on the pending list, and four rows that were on it were
-met. The list was then brought in line with that run, so the verdict expected of both is SIGNOFF
-OPEN; that edit has not been run since.
+and `signoff/chopamp.toml` gave SIGNOFF OPEN and SIGNOFF OPEN, with every failing row on the
+pending list.
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
-| slope, worst | 4.975-5.025 mV/K | 5.010 to 5.017 mV/K at four corners; 6.361 (tt) and 4.972 (ff_hot) in fast mode, where one operating point of the sweep fell back to ngspice's transient start | pending |
-| temp_error, worst | within 5.0 C | 1 of 360 runs stops at its operating point; 5.68 C (ff_hot, 105 C) on the schematic in the run of af63d8e | pending |
-| chop_offset | within 60 uV | 86.4 uV (tt, low power) to 197.2 uV (ff_hot, fast), every run ends | pending |
+| slope, worst | 4.975-5.025 mV/K | 5.0165 mV/K (ss_cold, low power); 5.0099 to 5.0165 mV/K | met |
+| temp_error, worst | within 5.0 C | 107 of 360 runs have no Newton solution and give no value (at ff_hot 25 of 30 at 85 C, 22 at 105 C); the 253 that have one give 2.3 to 4.8 C, \|mean\| + 3 sigma at each corner and temperature | pending |
+| chop_offset | within 60 uV | 86.6 uV (tt, low power) to 197.7 uV (ff_hot, fast), every run ends | pending |
 | frozen_offset (reported) | DR4: 4 mV | 2.20 mV at tt, fast, \|mean\| + 3 sigma | reported |
-| ripple | 2.5 mV | 19 of 60 runs stop; 0.05 to 0.17 mV at tt and ff_hot in low power, single samples at 11.5 to 15.2 mV | pending |
+| ripple | 2.5 mV | 19 of 60 runs stop; mean + 3 sigma of the runs that end 0.05 to 0.17 mV at tt and ff_hot in low power, single samples up to 15.2 mV at ff_hot in fast mode and at ss_cold | pending |
 | loop_residual (the project's own) | within 60 uV | -44.9 uV (ff_hot, fast) to 10.1 uV; the ss_cold fast run stops at its operating point | pending |
 | wake_fast / wake_lp | 40 us / 400 us | 34.8 to 44.97 us (ss_cold over) / 160.4 and 207.4 us, ss_cold not settled in 255 us | pending |
-| idd_fast / idd_lp | 130 uA / 30 uA | 75.5 uA / 23.3 uA (tt) | met |
-| supply_shift, worst | within 0.25 C | 0.0100 C at four corners; 66.4 C (ss_cold) and -44.1 C (ff_hot) in fast mode from the same operating-point fallback | pending |
-| loop_pm, worst | 45 deg | 61.2 deg | met |
-| buffer_pm, worst | 45 deg | 67.2 deg | met |
-| hbt_junction, worst | 1.5 V | 0.736 V | met |
+| idd_fast / idd_lp | 130 uA / 30 uA | 75.5 uA / 23.3 uA (tt); chopper period 1000 and 8000 ns | met |
+| supply_shift, worst | within 0.25 C | 0.0131 C (ff_hot, fast); -0.00007 to 0.0131 C | met |
+| loop_pm, worst | 45 deg | 66.9 deg (tt, fast); 66.9 to 82.8 deg | met |
+| buffer_pm, worst | 45 deg | 67.4 deg (ff_hot, low power); 67.4 to 96.0 deg | met |
+| hbt_junction, worst | 1.5 V | 0.736 V (ss_cold); 0.499 to 0.736 V | met |
 | function_tt / function_corners | within 5.0 C | -1.32 C (tt, low power) / -1.32 to 3.97 C (ss_cold, low power) | met |
-| startup | 0.95-1.05 | 3 of 6 runs stop in the 20 us ramp; 1.0565 and 0.948 at ss_cold | pending |
-| noise (stretch, estimate) | 0.02 C rms | 0.0185 to 0.0244 C rms | reported |
+| startup | 0.95-1.05 | every run ends; 0.869 (tt, low power, 20 us ramp), 1.068 and 1.067 (ss_cold, low power) and 0.948 (ss_cold, fast, 20 us ramp) outside, the other 8 within 0.975 to 1.002; chopper period 1000 and 8000 ns | pending |
+| noise (stretch, estimate) | 0.02 C rms | 0.0185 to 0.0244 C rms (low power) | reported |
 | chop_window (the project's own), worst | within 2 ns | 0.405 to 0.46 ns over 36 CLK cases | met |
 | chop_period (the project's own), worst | within 1 ns | -0.014 to 0.010 ns | met |
-| hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold), SIGNOFF PASS | met |
-| chop_offset on the drawn chopamp (`signoff/chopamp.toml`) | within 60 uV | 197.2 uV (ff_hot, fast), the same 120 runs as martemp's chopofs; SIGNOFF FAIL in that run, as the row's schematic item was not yet listed | pending |
+| hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold) | met |
+| chop_offset on the drawn chopamp (`signoff/chopamp.toml`) | within 60 uV | 197.7 uV (ff_hot, fast), the same 120 runs as martemp's chopofs | pending |
+
+The commit after that run writes three comparisons of loopstab, bufstab and psr with `gt` (design
+note "Operating points of the dc benches"); `signoff sim` of loopstab and bufstab at the three
+corners and of psr at tt and ff_hot gave the same figures afterwards. Against the run of 59e4eda,
+slope, supply_shift, loop_pm and buffer_pm changed: the dc fixture had driven FASTHB to -2.3 V in
+fast mode and to 1 V in low power, and an operating point that ngspice found
+only by its 10 us fallback transient was taken although the loop was still ringing (design note
+"Operating points of the dc benches").
 
 ## CI cost
 
-Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 59e4eda, 8 cores), summed
+Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 8c15df0, 8 cores), summed
 from the file times of each run's deck and log:
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| martemp | chopofs | 120 | 171.0 |
-| martemp | terr | 360 | 113.8 |
-| martemp | hbtv | 3 | 78.4 |
-| martemp | startup | 6 | 74.9 |
-| martemp | ripple | 60 | 73.9 |
-| martemp | function | 6 | 27.7 |
-| martemp | wake | 6 | 26.5 |
-| martemp | clkgen | 36 | 22.3 |
-| martemp | loopres | 6 | 19.9 |
-| martemp | idd | 2 | 10.4 |
-| martemp | slope, psr, bufstab, loopstab, noise | 27 | 8.1 |
-| ptat | junction | 3 | 2.9 |
-| chopamp | chopofs | 120 | 158.4 |
-| all | | 755 | 788.3 |
+| martemp | startup | 6 | 117.6 |
+| martemp | chopofs | 120 | 101.1 |
+| martemp | terr | 360 | 69.6 |
+| martemp | ripple | 60 | 59.3 |
+| martemp | wake | 6 | 20.9 |
+| martemp | clkgen | 36 | 19.3 |
+| martemp | function | 6 | 18.1 |
+| martemp | loopres | 6 | 17.0 |
+| martemp | hbtv | 3 | 13.0 |
+| martemp | idd | 2 | 7.3 |
+| martemp | psr, slope, loopstab, bufstab, noise, planted fault | 33 | 6.9 |
+| ptat | junction | 3 | 2.2 |
+| chopamp | chopofs | 120 | 112.6 |
+| all | | 761 | 565.0 |
 
-That is more than three times the 240 core-minutes that CI may take, so it stands in
-`signoff/pending`. The run took 6,301 s of wall time on 8 cores, 4,956 s of it for martemp. On a 2-core
-machine the run would not finish in CI's 120 minutes.
+That is more than twice the 240 core-minutes that CI may take, so it stands in `signoff/pending`.
+Against the run of 59e4eda (788 core-minutes), hbtv runs at the transient fixture's tolerances,
+chopofs at trtol 15 and terr without ngspice's transient fallback, while startup, now at trtol 7 so
+that every run ends, costs 43 core-minutes more. The run took 4,751 s of wall time on 8 cores,
+3,795 s of it for martemp. On a 2-core machine it would not finish in CI's 120 minutes.
 
 ## Drawn core
 
