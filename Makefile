@@ -74,13 +74,33 @@ edge-runaway: netlists
 	rm -f tests/cases/edge_runaway/.spiceinit
 
 # one npn13G2 unit as a diode: the direct operating point fails at 105 and 125 C, continuation
-# in temperature does not (design note "Operating points of the dc benches")
+# in temperature does not; the same unit with every terminal at 0 V fails at -40 and 27 C, and
+# converges with the kit's quasi-saturation voltage vo raised from 0.8 to 2 V or with rci at zero,
+# in copies of the kit's model written to build/hot-op (design note "Operating points of the dc
+# benches"; the benches use the kit's model unchanged)
+HBT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib
 .PHONY: hot-op
 hot-op:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/hot_operating_point/.spiceinit
 	cd tests/cases/hot_operating_point && PDK=ihp-sg13g2 ngspice -b diode.sp 2>&1 | \
 		grep -a -E "^Doing|^v\(va|failed -" || true
 	rm -f tests/cases/hot_operating_point/.spiceinit
+	for model in kit vo2 rci0; do \
+		mkdir -p build/hot-op/$$model; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hot-op/$$model/; \
+		sed -n '/^\.subckt npn13G2 /,/^\.ends npn13G2/p' $(HBT_LIB) | \
+			sed 's/npn13G2_NX_vbic/npnunit_vbic/; s/^\.subckt npn13G2 /.subckt npnunit /' | \
+			sed 's/^\.ends npn13G2/.ends npnunit/' > build/hot-op/$$model/unit.lib; \
+		[ $$model = vo2 ] && sed -i 's/^+ vo = 0.80/+ vo = 2/' build/hot-op/$$model/unit.lib; \
+		[ $$model = rci0 ] && sed -i "s/^+ rci = .*/+ rci = 0/" build/hot-op/$$model/unit.lib; \
+		for t in -40 27 105; do \
+			sed "s/^\.temp 27/.temp $$t/" tests/cases/hot_operating_point/zero_bias.sp \
+				> build/hot-op/$$model/zero_bias.sp; \
+			if (cd build/hot-op/$$model && PDK=ihp-sg13g2 ngspice -b zero_bias.sp 2>&1) | \
+				grep -q -a "Too many iterations"; then r="no solution"; else r=solved; fi; \
+			echo "zero bias, model $$model, $$t C: $$r"; \
+		done; \
+	done
 
 # wiring capacitance from the chopamp nets between the choppers to the clocks, in fF
 coupling: build/layout/chopamp.gds

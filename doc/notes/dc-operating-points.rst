@@ -46,6 +46,21 @@ Three faults were found, one of the bench and two of the simulation.
   ikp at 1e-4 (the kit has 0), ibenp or avc1 at zero changed nothing. So a small change anywhere in
   the model moves the failing points, as the mismatch samples do in the full deck. The kit's model
   is used unchanged.
+
+  A third session narrowed it further (``make hot-op``, each case in its own ngspice run): the
+  same unit with every terminal at 0 V, where no branch carries current, has no direct solution at
+  27 and 105 C and one at -40 C. In copies of the kit's model written by ``make hot-op`` to
+  ``build/hot-op``, raising the quasi-saturation voltage vo from 0.8 V to 2 V, or setting rci to
+  zero, gives a solution at all three temperatures; both switch off the quasi-saturation (Kull)
+  branch of VBIC's intrinsic collector resistance, whose current saturates near vo over rci.
+  Run by hand, vo at 0.2 V fails at 27 C and vo at 2, 10 and 100 V converge; with vo at 0 (the
+  branch off) or rci at zero, the 74 nA diode converges at 100, 105 and 125 C and gives the same
+  VBE as the kit's model where both converge, since its collector resistance carries microvolts.
+  gmin from 0 to 1e-13, reltol 1e-3 and device bypass off change nothing. Continuation in
+  temperature of the whole sensor (ff_hot sample 1, a dc sweep of the phase inside a sweep of the
+  temperature from 27 C, ngspice's itl2 at 1000) failed at 79 C in 13 K steps and at 63 C in 3 K
+  steps, so it is no remedy for the benches either. The kit's model is still used unchanged: the
+  quasi-saturation branch is part of the device, and the benches run the kit as it is.
 * **ngspice's transient fallback is 10 us long.** After gmin and source stepping fail, ngspice runs
   a transient from power-up for 10 us (its default ``optran 1 1 1 100n 10u 0``) and keeps its last
   state as the operating point. The loop has not settled by then: at tt, 105 C it left VPTAT at
