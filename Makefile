@@ -28,7 +28,8 @@ clean:
 # failures are recorded too, so the table is copied whatever the verdict
 crossings: netlists
 	signoff run crossings/crossings.toml; status=$$?; \
-	cp build/signoff/crossings/spec/table.md doc/crossings-table.md && exit $$status
+	{ echo "<!-- written by make crossings from signoff's table of crossings/crossings.toml; do not edit -->"; \
+		echo; cat build/signoff/crossings/spec/table.md; } > doc/crossings-table.md && exit $$status
 
 # the drawn ptat core and loop amplifier; kit cells come in read-only, so the GDS keeps their layers
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

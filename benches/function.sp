@@ -9,11 +9,21 @@ martemp function: from power-down to a settled reading
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-* wake-up takes up to 40 us and 400 us at the limits, about 30 us and 150 us in this circuit
-.param tstop={speed ? 55u : 255u}
+* the reading is the mean of the last eight chopper periods, which start after the wake-up limits
+* (40 and 400 us after EN at 5 us), so the sensor has settled at every corner by the rows' own
+* measure; at 255 us the low-power reading at ss_cold began before its wake-up (287 us) ended
+.param tstop={speed ? 55u : 470u}
 .csparam tstop={tstop}
 .csparam supply={vdd}
 .include tran_fixture.spice
+
+* truncation-error factor 1 in place of the fixture's 40: in the crossing runs (typical passives,
+* schematic of every cell) 6 of 8 runs stopped with "timestep too small", in a Q1 unit of the
+* npn13G2 array or in the EN level shifter. At 7, all four at ss, 3.0 V, -40 C ended, but both at ff,
+* 3.0 V, 105 C with 10 ns CLK edges still stopped in Q1, 1.8 and 4.7 us after EN; at 1 both ended,
+* in 707 and 745 s, against 843 and 855 s at 7 with reltol 1e-4, which ended too (design note
+* "Clocked transients stopping in the simulator")
+.options trtol=1
 
 .control
 save v(vout) v(xdut.xcore.p1)

@@ -9,7 +9,10 @@ martemp wake-up: EN rises at 5 us, output recorded for the settling measurement
 .include adc_load.spice
 
 .param vdd=3.3 vddd=1.2 speed=1
-.param tstop={speed ? 55u : 255u}
+* each record runs past its row's limit after EN (40 and 400 us) by more than the two chopper
+* periods whose mean is the final value, so any figure up to the limit is measured; at 255 us the
+* low-power record ended before ss_cold had settled, and that row had no figure
+.param tstop={speed ? 55u : 425u}
 .csparam tstop={tstop}
 .include tran_fixture.spice
 

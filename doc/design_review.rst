@@ -192,6 +192,14 @@ Review of the first circuit
      - Fast-mode wake-up overshoots past 2 V before it settles.
      - Degrades wake_fast margin
      - Still open: PG and the Miller capacitor are not yet preset near their operating values.
+       The wake deck at ss_cold in fast mode, run with the core's nodes saved, shows why: for about
+       0.7 us after EN the amplifier has no bias (PB stays at VDD until the core's current reaches
+       the bias block), while its second stage, whose input NO the power-down preset holds at VDD,
+       pulls PG to 1.0 V against 1.65 V settled; VPTAT then peaks at 2.75 V, undershoots to 0.96 V
+       and approaches its final value with a time constant of about 8 us. A preset has to act
+       inside chopamp (the level of NO), which is drawn. In low power at ss_cold the undershoot
+       fired the start-up kick again and the loop never settled; the start-up circuit now senses the
+       core's current (design note "Start-up kick firing again in low power at ss_cold").
      - wake at every corner; ``signoff/pending``
    * - RV1
      - terr alone would take about 94 core-minutes.

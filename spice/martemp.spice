@@ -9,7 +9,7 @@
 * ptat loop
 xptat VDD VSS PG PCAS VAM VB VPTAT IBIAS ptat
 xbias VDD VSS ENH ENHB FASTH IBIAS PB PCAS bias
-xstart VDD VSS ENH ENHB VPTAT PG PCAS RUN startup
+xstart VDD VSS ENH ENHB IBIAS PG PCAS RUN startup
 xamp VDD VSS ENH ENHB PB P1 P1B P2 P2B Q QB VB VAM PGA chopamp
 
 * output

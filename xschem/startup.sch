@@ -8,7 +8,7 @@ C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 40 0 0 {name=p3 lab=ENH}
 C {ipin.sym} 0 60 0 0 {name=p4 lab=ENHB}
-C {ipin.sym} 0 80 0 0 {name=p5 lab=VPTAT}
+C {ipin.sym} 0 80 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} 0 100 0 0 {name=p6 lab=PG}
 C {iopin.sym} 0 120 0 0 {name=p7 lab=PCAS}
 C {opin.sym} 0 140 0 0 {name=p8 lab=RUN}
@@ -24,12 +24,14 @@ C {lab_pin.sym} 680 100 0 0 {name=l6 lab=ENHB}
 C {lab_pin.sym} 720 70 0 1 {name=l7 lab=pu}
 C {lab_pin.sym} 720 100 0 1 {name=l8 lab=VDD}
 T {cuts the load in power-down} 740 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MSENSE w=1u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MSENSE w=16u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1120 70 0 1 {name=l9 lab=KICK}
-C {lab_pin.sym} 1080 100 0 0 {name=l10 lab=VPTAT}
+C {lab_pin.sym} 1080 100 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 1120 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1120 100 0 1 {name=l12 lab=VSS}
-T {core running once VPTAT passes a threshold} 1140 140 0 0 0.15 0.15 {}
+T {mirrors the bias leg (bias MN0, 2u/8u) eight times against the 0.25 uA load:} 1140 140 0 0 0.15 0.15 {}
+T {the kick ends once the leg passes about 4 % of its 0.75 uA, and no dip of} 1140 160 0 0 0.15 0.15 {}
+T {the settling loop brings it back (design note on the start-up sense)} 1140 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MOFF w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1520 70 0 1 {name=l13 lab=KICK}
 C {lab_pin.sym} 1480 100 0 0 {name=l14 lab=ENHB}

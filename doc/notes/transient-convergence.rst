@@ -149,3 +149,20 @@ Second session of 2026-12-26
   passed), with "timestep too small" in the fallback transient. Neither change was kept. The held
   phase rings for about 120 us after a start from the guesses (design note "Operating points of the
   dc benches"), so a fallback transient of 10 us ends anywhere on that swing.
+
+Third session of 2026-12-26
+---------------------------
+* **Crossing runs of the function bench.** Of the 8 whole-sensor runs at the two supply-low
+  crossings (design note "Crossing runs", schematic of every cell), 6 stopped at trtol 40: at ss,
+  -40 C in a Q1 unit of the npn13G2 array, at ff, 105 C in Q1 or in the EN level shifter. trtol 7
+  ended the four at ss and the two at ff with 1 ns edges; the two at ff with 10 ns CLK edges still
+  stopped in Q1 and ended at trtol 1 (707 and 745 s by hand) and at trtol 7 with reltol 1e-4 (843
+  and 855 s). function runs at trtol 1.
+* **A low-power run at ss_cold that stopped after 563.7 us** in a Q1 unit was a wake deck run by
+  hand to 705 us; its circuit was oscillating, the start-up kick firing again every three chopper
+  periods (design note "Start-up kick firing again in low power at ss_cold"). With the start-up
+  circuit sensing the core's current, the same deck settles and its 305 us ran in 3.5 minutes.
+* **The npn13G2 units themselves.** One unit with every terminal at 0 V has no direct operating
+  point at 27 C (``make hot-op``); in copies of the kit's model, raising the quasi-saturation
+  voltage vo or setting rci to zero gives one (design note "Operating points of the dc benches").
+  The stops in Q1 above may share that cause; it was not shown on them.

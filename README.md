@@ -220,4 +220,6 @@ between unequal drain levels", "Logic pins of the chopofs bench", "Clocked trans
 the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Drawn loop amplifier",
 "Load mirror outside
 the output chopper", "Chopper input charge on VB", "Start-up relaxation without the Miller
-preset" and "Operating points of the dc benches".
+preset", "Operating points of the dc benches" and "Start-up kick firing again in low power at
+ss_cold". `doc/crossings-table.md` is the table of the crossing runs (`make crossings`), and the
+design note "Crossing runs" says which run made it.
