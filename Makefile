@@ -75,7 +75,7 @@ edge-runaway: netlists
 	rm -f tests/cases/edge_runaway/.spiceinit
 
 # one npn13G2 unit as a diode: the direct operating point fails at 105 and 125 C, continuation
-# in temperature does not; the same unit with every terminal at 0 V fails at -40 and 27 C, and
+# in temperature does not; the same unit with every terminal at 0 V fails at 27 and 105 C, and
 # converges with the kit's quasi-saturation voltage vo raised from 0.8 to 2 V or with rci at zero,
 # in copies of the kit's model written to build/hot-op (design note "Operating points of the dc
 # benches"; the benches use the kit's model unchanged)

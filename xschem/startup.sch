@@ -31,7 +31,7 @@ C {lab_pin.sym} 1120 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1120 100 0 1 {name=l12 lab=VSS}
 T {mirrors the bias leg (bias MN0, 2u/8u) eight times against the 0.25 uA load:} 1140 140 0 0 0.15 0.15 {}
 T {the kick ends once the leg passes about 4 % of its 0.75 uA, and no dip of} 1140 160 0 0 0.15 0.15 {}
-T {the settling loop brings it back (design note on the start-up sense)} 1140 180 0 0 0.15 0.15 {}
+T {the settling loop brings it back (design note "Start-up kick firing again in low power at ss_cold")} 1140 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MOFF w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1520 70 0 1 {name=l13 lab=KICK}
 C {lab_pin.sym} 1480 100 0 0 {name=l14 lab=ENHB}

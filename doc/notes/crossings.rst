@@ -40,3 +40,13 @@ edges stopped in Q1, 1.8 us (fast) and 4.7 us (low power) after EN. Each of thos
 from its deck, ended at trtol 1 (0.259 and 0.444 C, 707 and 745 s) and at trtol 7 with reltol 1e-4
 (0.259 and 0.444 C, 843 and 855 s). The function bench now runs at trtol 1. The crossing table is
 rewritten by ``make crossings`` on the committed circuit (below).
+
+Second run
+----------
+``make crossings`` on the circuit of commit 6780389 (2026-12-26, function at trtol 1, 17 minutes
+on 8 cores, 125 core-minutes): SIGNOFF PASS, every run ended and every row met; the table in
+``doc/crossings-table.md`` is this run's. The function rows gave 0.057 to 0.444 C (worst ff,
+3.0 V, 105 C, low power, both CLK waveforms). loop_pm is 59.0 deg at its worst (ff, 3.0 V, 105 C,
+fast) and supply_shift -0.072 C (ss, 3.0 V, -40 C, low power, 0.00045 C in the first run). The two
+function cases that needed trtol 1 (ff, 3.0 V, 105 C, 10 ns edges) are not rows of the project's
+configuration, whose CI is already over its budget; they are listed in ``signoff/pending``.

@@ -49,5 +49,9 @@ MSENSE at 8u/8u, four times the leg:
 - fast mode, 55 us: wake_us 45.9, against 44.97 before (the kick does not act in fast mode after the
   first capture; the overshoot of FC6 is unchanged).
 
-The eight-fold mirror was then chosen to double the margin at the 0.76 V dip. The figures of the
-committed circuit at every corner are in the README's results, from the clean-clone CI run.
+The eight-fold mirror was then chosen to double the margin at the 0.76 V dip. On the committed
+circuit (commit 6780389), ``signoff sim signoff/martemp.toml wake --corner C`` at each corner gave
+wake_fast 45.68 us at ss_cold, 40.11 us at tt and 29.34 us at ff_hot (44.97, 39.8 and 34.8 us in
+the CI run of 8c15df0), and wake_lp 286.6 us at ss_cold with the record now 425 us long, 197.7 us
+at tt and 160.1 us at ff_hot (not measured, 207.4 and 160.4 us before). The figures of the
+clean-clone CI run are in the README's results.

@@ -166,3 +166,10 @@ Third session of 2026-12-26
   point at 27 C (``make hot-op``); in copies of the kit's model, raising the quasi-saturation
   voltage vo or setting rci to zero gives one (design note "Operating points of the dc benches").
   The stops in Q1 above may share that cause; it was not shown on them.
+* **Ripple runs that start from ngspice's fallback.** In the CI run of 6780389, three ripple runs
+  (ff_hot fast sample 5, ss_cold sample 2 in both speeds) found no Newton operating point and
+  started from the state 10 us into ngspice's transient fallback; they ended and printed 0.92, 2.46
+  and 3.62 mV, the three largest figures, while the 41 runs that started from a Newton solution gave
+  0.003 to 0.128 mV. At ss_cold in low power VOUT swings from 0.58 to 1.71 V over that record, so
+  the figure is the loop settling, not ripple. The ripple deck does not yet refuse the fallback (as
+  terr does with ``optran 1 1 1 0 0 0``); that change is left for a run of the whole CI.

@@ -42,70 +42,77 @@ smallest error over the three corners and four temperatures.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-26 on commit 8c15df0, in which ptat
+Every figure below is from the clean-clone CI run of 2026-12-26 on commit 6780389, in which ptat
 and chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
 schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
 ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, and `signoff/martemp.toml`
 and `signoff/chopamp.toml` gave SIGNOFF OPEN and SIGNOFF OPEN, with every failing row on the
-pending list.
+pending list. The commit after it changes comments, a text note in a schematic, the wording of
+`signoff/pending` and docs only.
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
 | slope, worst | 4.975-5.025 mV/K | 5.0165 mV/K (ss_cold, low power); 5.0099 to 5.0165 mV/K | met |
-| temp_error, worst | within 5.0 C | 107 of 360 runs have no Newton solution and give no value (at ff_hot 25 of 30 at 85 C, 22 at 105 C); the 253 that have one give 2.3 to 4.8 C, \|mean\| + 3 sigma at each corner and temperature | pending |
+| temp_error, worst | within 5.0 C | 118 of 360 runs have no Newton solution and give no value (at ff_hot 24 of 30 at 85 C, 20 at 105 C); the 242 that have one give 2.35 to 4.57 C, \|mean\| + 3 sigma at each corner and temperature | pending |
 | chop_offset | within 60 uV | 86.6 uV (tt, low power) to 197.7 uV (ff_hot, fast), every run ends | pending |
-| frozen_offset (reported) | DR4: 4 mV | 2.20 mV at tt, fast, \|mean\| + 3 sigma | reported |
-| ripple | 2.5 mV | 19 of 60 runs stop; mean + 3 sigma of the runs that end 0.05 to 0.17 mV at tt and ff_hot in low power, single samples up to 15.2 mV at ff_hot in fast mode and at ss_cold | pending |
-| loop_residual (the project's own) | within 60 uV | -44.9 uV (ff_hot, fast) to 10.1 uV; the ss_cold fast run stops at its operating point | pending |
-| wake_fast / wake_lp | 40 us / 400 us | 34.8 to 44.97 us (ss_cold over) / 160.4 and 207.4 us, ss_cold not settled in 255 us | pending |
+| frozen_offset (reported) | DR4: 4 mV | 2.205 mV at tt, fast, \|mean\| + 3 sigma | reported |
+| ripple | 2.5 mV | 16 of 60 runs stop; the 41 runs that started from a Newton operating point give 0.003 to 0.128 mV; three runs started from ngspice's 10 us transient fallback and print 0.92 to 3.62 mV of the loop's swing, not ripple | pending |
+| loop_residual (the project's own) | within 60 uV | -44.9 uV (ff_hot, fast) to 6.3 uV; both ss_cold runs stop at their operating point | pending |
+| wake_fast | 40 us | 45.68 us (ss_cold), 40.11 us (tt), 29.34 us (ff_hot) | pending |
+| wake_lp | 400 us | 286.6 us (ss_cold), 198.6 us (tt), 160.1 us (ff_hot) | met |
 | idd_fast / idd_lp | 130 uA / 30 uA | 75.5 uA / 23.3 uA (tt); chopper period 1000 and 8000 ns | met |
-| supply_shift, worst | within 0.25 C | 0.0131 C (ff_hot, fast); -0.00007 to 0.0131 C | met |
-| loop_pm, worst | 45 deg | 66.9 deg (tt, fast); 66.9 to 82.8 deg | met |
+| supply_shift, worst | within 0.25 C | 0.105 C (ff_hot, fast, its 3.6 V point from ngspice's 1 ms fallback transient, VB - VAM 1.5 mV); 0.00006 to 0.012 C elsewhere | met |
+| loop_pm, worst | 45 deg | 63.7 deg (ff_hot, fast); 63.7 to 82.7 deg | met |
 | buffer_pm, worst | 45 deg | 67.4 deg (ff_hot, low power); 67.4 to 96.0 deg | met |
-| hbt_junction, worst | 1.5 V | 0.736 V (ss_cold); 0.499 to 0.736 V | met |
-| function_tt / function_corners | within 5.0 C | -1.32 C (tt, low power) / -1.32 to 3.97 C (ss_cold, low power) | met |
-| startup | 0.95-1.05 | every run ends; 0.869 (tt, low power, 20 us ramp), 1.068 and 1.067 (ss_cold, low power) and 0.948 (ss_cold, fast, 20 us ramp) outside, the other 8 within 0.975 to 1.002; chopper period 1000 and 8000 ns | pending |
+| hbt_junction, worst | 1.5 V | 0.734 V (ss_cold); 0.494 to 0.734 V | met |
+| function_tt / function_corners | within 5.0 C | -1.21 and -0.90 C (tt) / -1.41 C (ss_cold, fast) to 1.13 C (ff_hot, low power) | met |
+| startup | 0.95-1.05 | every run ends; 0.591 and 0.539 (ss_cold, low power) and 0.944 (tt, low power, 20 us ramp) outside, the other 9 within 0.952 to 1.004; chopper period 1000 and 8000 ns | pending |
 | noise (stretch, estimate) | 0.02 C rms | 0.0185 to 0.0244 C rms (low power) | reported |
 | chop_window (the project's own), worst | within 2 ns | 0.405 to 0.46 ns over 36 CLK cases | met |
 | chop_period (the project's own), worst | within 1 ns | -0.014 to 0.010 ns | met |
 | hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold) | met |
 | chop_offset on the drawn chopamp (`signoff/chopamp.toml`) | within 60 uV | 197.7 uV (ff_hot, fast), the same 120 runs as martemp's chopofs | pending |
 
-The commit after that run writes three comparisons of loopstab, bufstab and psr with `gt` (design
-note "Operating points of the dc benches"); `signoff sim` of loopstab and bufstab at the three
-corners and of psr at tt and ff_hot gave the same figures afterwards. Against the run of 59e4eda,
-slope, supply_shift, loop_pm and buffer_pm changed: the dc fixture had driven FASTHB to -2.3 V in
-fast mode and to 1 V in low power, and an operating point that ngspice found
-only by its 10 us fallback transient was taken although the loop was still ringing (design note
-"Operating points of the dc benches").
+Against the run of 8c15df0, the start-up circuit senses the core's current instead of VPTAT: with
+the VPTAT sense the low-power loop at ss_cold fired the start-up kick again every three chopper
+periods and never settled (design note "Start-up kick firing again in low power at ss_cold"). The
+wake records now reach past the 400 us limit, so wake_lp has a figure at ss_cold, and the function
+bench reads after the wake-up limits at trtol 1 (design note "Crossing runs"). The startup ratios
+at ss_cold in low power fell from 1.07 to 0.54-0.59, since the loop now settles there in 287 us and
+the bench reads 150 us after the ramp. supply_shift at ff_hot in fast mode rose from 0.013 to
+0.105 C because its 3.6 V point now fell through to ngspice's 1 ms fallback transient.
 
 ## CI cost
 
-Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 8c15df0, 8 cores), summed
+Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 6780389, 8 cores), summed
 from the file times of each run's deck and log:
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| martemp | startup | 6 | 117.6 |
-| martemp | chopofs | 120 | 101.1 |
-| martemp | terr | 360 | 69.6 |
-| martemp | ripple | 60 | 59.3 |
-| martemp | wake | 6 | 20.9 |
-| martemp | clkgen | 36 | 19.3 |
-| martemp | function | 6 | 18.1 |
-| martemp | loopres | 6 | 17.0 |
-| martemp | hbtv | 3 | 13.0 |
-| martemp | idd | 2 | 7.3 |
-| martemp | psr, slope, loopstab, bufstab, noise, planted fault | 33 | 6.9 |
-| ptat | junction | 3 | 2.2 |
-| chopamp | chopofs | 120 | 112.6 |
-| all | | 761 | 565.0 |
+| martemp | chopofs | 120 | 105.2 |
+| martemp | startup | 6 | 103.5 |
+| martemp | function | 6 | 89.7 |
+| martemp | terr | 360 | 68.0 |
+| martemp | ripple | 60 | 56.5 |
+| martemp | wake | 6 | 23.7 |
+| martemp | clkgen | 36 | 17.4 |
+| martemp | hbtv | 3 | 14.3 |
+| martemp | loopres | 6 | 12.5 |
+| martemp | idd | 2 | 6.9 |
+| martemp | psr, slope, loopstab, bufstab, noise, planted fault | 33 | 4.7 |
+| ptat | junction | 3 | 1.9 |
+| chopamp | chopofs | 120 | 92.7 |
+| all | | 761 | 596.9 |
 
-That is more than twice the 240 core-minutes that CI may take, so it stands in `signoff/pending`.
-Against the run of 59e4eda (788 core-minutes), hbtv runs at the transient fixture's tolerances,
-chopofs at trtol 15 and terr without ngspice's transient fallback, while startup, now at trtol 7 so
-that every run ends, costs 43 core-minutes more. The run took 4,751 s of wall time on 8 cores,
-3,795 s of it for martemp. On a 2-core machine it would not finish in CI's 120 minutes.
+That is two and a half times the 240 core-minutes that CI may take, so it stands in
+`signoff/pending`. Against the run of 8c15df0 (565 core-minutes), function costs 72 core-minutes
+more at trtol 1 with its 470 us low-power record, which the crossing runs and the new wake-up
+times asked for. The run took 4,994 s of wall time on 8 cores, 4,203 s of it for martemp; on a
+2-core machine it would not finish in CI's 120 minutes. The lock fixes the number of runs: the
+whole-sensor transients alone (startup, function, ripple, wake, hbtv, loopres, idd) took
+307 core-minutes, and chopofs, which holds no npn13G2, 198 in its two configurations. One fast
+wake run with the 729-unit array took 4.25 minutes against 1.8 minutes with 9 units on the same
+loaded machine, so the array the specification asks for is about half of each whole-sensor run.
 
 ## Drawn core
 
@@ -174,7 +181,7 @@ in the state that its first rising CLK edge after EN leaves.
     make run             # the sensor at the typical corner in both speeds
     make test            # tests of the measurement scripts
     make crossings       # the crossings beyond the locked corners (outside CI)
-    make hot-op          # one npn13G2 unit: the direct operating point at hot temperatures
+    make hot-op          # one npn13G2 unit: the direct operating point hot and at zero bias
 
 Sign off a configuration (CI runs all three):
 
@@ -208,7 +215,7 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 | `meas/` | slope, ripple and settling measurements that the benches call |
 | `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`, and `hot_operating_point/`, one npn13G2 unit whose direct operating point fails at 105 C, `make hot-op`), `faults/` planted-bug patches |
+| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`, and `hot_operating_point/`, one npn13G2 unit whose direct operating point fails at 105 C, and at 27 C with every terminal at 0 V, `make hot-op`), `faults/` planted-bug patches |
 | `doc/` | design review, design notes, pictures |
 
 ## Design notes
