@@ -94,11 +94,18 @@ hot-op:
 			sed 's/^\.ends npn13G2/.ends npnunit/' > build/hot-op/$$model/unit.lib; \
 		[ $$model = vo2 ] && sed -i 's/^+ vo = 0.80/+ vo = 2/' build/hot-op/$$model/unit.lib; \
 		[ $$model = rci0 ] && sed -i "s/^+ rci = .*/+ rci = 0/" build/hot-op/$$model/unit.lib; \
+		case $$model in \
+			vo2) grep -q '^+ vo = 2$$' build/hot-op/$$model/unit.lib ;; \
+			rci0) grep -q '^+ rci = 0$$' build/hot-op/$$model/unit.lib ;; \
+			kit) grep -q '^+ vo = 0.80$$' build/hot-op/$$model/unit.lib ;; \
+		esac || { echo "error: the kit's npn13G2 card no longer reads as expected in build/hot-op/$$model"; exit 1; }; \
 		for t in -40 27 105; do \
 			sed "s/^\.temp 27/.temp $$t/" tests/cases/hot_operating_point/zero_bias.sp \
 				> build/hot-op/$$model/zero_bias.sp; \
-			if (cd build/hot-op/$$model && PDK=ihp-sg13g2 ngspice -b zero_bias.sp 2>&1) | \
-				grep -q -a "Too many iterations"; then r="no solution"; else r=solved; fi; \
+			out=$$(cd build/hot-op/$$model && PDK=ihp-sg13g2 ngspice -b zero_bias.sp 2>&1); \
+			if echo "$$out" | grep -q -a "Too many iterations"; then r="no solution"; \
+			elif echo "$$out" | grep -q -a "^i(vb) = "; then r=solved; \
+			else echo "error: zero_bias.sp gave neither a solution nor ngspice's non-convergence, model $$model, $$t C"; exit 1; fi; \
 			echo "zero bias, model $$model, $$t C: $$r"; \
 		done; \
 	done
