@@ -17,9 +17,9 @@ chopamp input offset alone, phases and bias from the bench, chopper frozen and r
 * servo gain from OUT to the INP source
 .param beta=0.3
 
-* phases as clkgen drives them in martemp's chopofs (run probe, nominal, fast mode): 50 % times in
-* a period that starts as P1 rises, and ramps that give the 10-90 % edges of clkgen's drivers
-* through the 1 kohm sources into the pin loads; low power has the same edges and times within 5 ps
+* Phases as clkgen drives them in martemp's chopofs on the nominal circuit (design note "Drawn loop
+* amplifier", section "Offset bench of the amplifier alone"): 50 % times in a period that starts as
+* P1 rises, and ramps that give clkgen's 10-90 % edges at the pins through the 1 kohm sources.
 .param p1_rise={pick(0.244n, 0.285n, 0.234n)} p1_fall={pick(0.249n, 0.271n, 0.252n)}
 .param p1b_rise={pick(0.244n, 0.305n, 0.214n)} p1b_fall={pick(0.404n, 0.396n, 0.453n)}
 .param p2_rise={pick(0.215n, 0.261n, 0.196n)} p2_fall={pick(0.234n, 0.259n, 0.236n)}
@@ -37,7 +37,8 @@ chopamp input offset alone, phases and bias from the bench, chopper frozen and r
 
 * the run starts in the middle of a P1 phase with the output held at the middle of its ripple
 .param shift={p1_down/2}
-.param settle={speed > 0.5 ? 24 : 10}
+* after 28 and 12 periods the window mean lies within 1 % of the start error from its final value
+.param settle={speed > 0.5 ? 28 : 12}
 .param measured=4
 .param window_start={settle*period}
 .param stop={window_start + measured*period}
@@ -73,8 +74,8 @@ rp2b p2b_source P2B 1k
 rq q_source Q 1k
 rqb qb_source QB 1k
 
-* PB as bias makes it: the current that bias sinks from PB (nominal run pbcal) into its diode,
-* one 2u/4u unit in fast mode and eight in low power, the other seven through bias's switch
+* PB as bias makes it: the current that bias sinks from PB into its diode, one 2u/4u unit in fast
+* mode and eight in low power, the other seven through bias's switch
 .param pb_fast={pick(760.6n, 758.1n, 763.2n)} pb_low={pick(762.3n, 759.4n, 766.7n)}
 .param pb_current={speed > 0.5 ? pb_fast : pb_low}
 ipb PB 0 {pb_current}

@@ -291,7 +291,8 @@ wall), the layout built by ``make layout`` from the same commit:
 
 ``signoff run signoff/chopamp.toml --only faults -j 3`` on the same commit passes. The planted
 fault (``tests/faults/chopper_gate_phase.patch``, SIN4 on P1) is caught by the LVS. The chopofs
-figures are given under Clock coupling.
+figures of that commit, whose bench still held lvlshift, clkgen and bias, are given under Clock
+coupling, and those of the present bench under Offset bench of the amplifier alone.
 
 ``make rules`` measures two of the kit's rules on the built GDS with ``layout/rules.py``:
 
@@ -322,6 +323,117 @@ figures are given under Clock coupling.
    * - M1.f, Mn.f on Metal2 to Metal4, TM2.bR
      - no such line
      - 0.6 um, 5 um
+
+Offset bench of the amplifier alone
+-----------------------------------
+
+``signoff/chopamp.toml`` holds chopamp and no other cell of the sensor, so its chop_offset row is
+judged on the extraction. Its bench ``chopofs`` (``benches/chopofs_alone.sp``) drives the pins of
+the cell as lvlshift, clkgen and bias drive them in martemp's chopofs bench, which keeps those
+three cells as schematics. The inputs, the servo and the PG load are the same in both benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - bench drive
+   * - P1, P1B, P2, P2B, Q, QB
+     - PULSE from VSS to VDD through 1 kohm, 40 fF of wiring; each ramp is set so that the 10-90 %
+       edge at the pin equals clkgen's
+   * - ENH, ENHB
+     - VDD and VSS through 1 kohm, 60 fF of wiring
+   * - PB
+     - the current that bias sinks from PB, into one 2u/4u sg13_hv_pmos diode in fast mode and
+       into that unit and seven more behind a 2u/0.4u switch in low power, as in bias; 80 fF of
+       wiring
+   * - INP
+     - the servo through 180 kohm of rsil
+   * - INN
+     - the core's common level through 180 kohm of rsil
+   * - OUT
+     - gates of 18 mirror units (10u/80u) and 80 fF
+
+The corner reaches the deck only through its supply, so the deck picks each corner's values by
+VDD (3.0, 3.3 or 3.6 V). A run at another supply, for example ``--at vdd=3.0`` at tt, therefore
+takes the edges and times of ss_cold.
+
+What the bench copies was read on the nominal circuit at each corner from a copy of martemp's
+chopofs deck with save and wrdata lines added (``signoff sim`` of that copy with ``--corner
+tt,ss_cold,ff_hot --samples 0``, once in each speed, on d93fba9, extracted chopamp, schematic
+lvlshift, clkgen and bias). The 10-90 % edges, the dead times and the timing of Q and QB agree
+between the two speeds within 5 ps, so one set a corner serves both.
+
+=========  ============  =============  =============  =================  ===============
+corner     edges (ns)    P1 off to P2   P2 off to P1   PB, fast / low     bias current,
+                         on (ns)        on (ns)        power (V)          fast / low (nA)
+=========  ============  =============  =============  =================  ===============
+tt         0.22 to 0.37  15.63          15.17          2.3229 / 2.5621    760.6 / 762.3
+ss_cold    0.24 to 0.37  17.68          17.21          1.9361 / 2.1444    758.1 / 759.4
+ff_hot     0.21 to 0.41  13.95          13.43          2.7271 / 3.0047    763.2 / 766.7
+=========  ============  =============  =============  =================  ===============
+
+The slowest edges are the falls of P1B and both edges of QB. Q and QB change with the phase that
+opens: Q rises 0.33 to 0.39 ns and QB falls 0.12 to 0.22 ns after P1 rises, and both change 0.01
+to 0.26 ns before P2 rises. The P1 window is 0.41 to 0.46 ns longer than the P2 window.
+Between edges the phases lie at VDD and VSS and the enables at VDD (ENH) and VSS (ENHB). At each
+edge the other phases are kicked for well under a nanosecond, by up to 116 mV below VSS and 100 mV
+above VDD in the sensor and up to 138 mV and 148 mV on the bench. The kicks are not copied. The
+bias current is the one that gives the measured PB in a dc sweep of the same diode, and is the
+0.75 uA of IBIAS through bias's NMOS mirror. The same save lines on the bench give edges within
+6 ps and times within 7 ps of the sensor's at every corner.
+
+The operating point with P1 held gives the frozen offset. The transient then starts in the middle
+of a P1 phase from the mean state of the chopped loop, which ``.ic`` sets from that operating point
+after an ``alterparam`` and ``reset`` (the sample is kept): INP at INN, OUT moved by the frozen
+offset over the servo gain, and NO unchanged. What is left to settle is the residual itself, which
+the servo brings in through the 1.9 us of the input RC. On the nominal circuit, in runs of 60
+periods (fast) and 24 periods (low power) from this start, the mean over the four periods of the
+window lies within 1 % of the start error from its final value after 28 periods in fast mode and
+12 in low power, where the deck opens its window. On the 20 samples at tt in fast mode, 60 settling
+periods move offset_uv by at most 0.57 uV against 28. A run whose window halves differ by more than
+5 uV prints no offset.
+
+A start from two held periods, as in martemp's chopofs, leaves part of the frozen offset in the
+window. The same 20 samples at tt in fast mode, started that way and read after 18 periods, moved
+by -17.9 uV per mV of frozen offset (34 uV at most), and 7 of the 20 runs had window halves 5 to
+18 uV apart.
+
+The nominal circuit gives the residual below in uV (``signoff sim signoff/chopamp.toml chopofs
+--corner tt,ss_cold,ff_hot --samples 0 --at speed=1,0`` on the extraction, and for martemp
+``signoff sim signoff/martemp.toml chopofs --corner tt --samples 0 --at speed=1,0`` and the copy
+with save lines above at ss_cold and ff_hot, which prints the same offset):
+
+=========  ==========  ===========  ===============  ================
+corner     fast alone  fast martemp low power alone  low power martemp
+=========  ==========  ===========  ===============  ================
+tt         -19.48      -20.15       +6.22            +5.96
+ss_cold    -6.61       -7.02        +8.46            +8.14
+ff_hot     -40.76      -41.12       +3.72            +3.45
+=========  ==========  ===========  ===============  ================
+
+The mismatch samples, ``signoff sim signoff/chopamp.toml chopofs --corner tt,ss_cold,ff_hot -j 2``
+on the extraction (20 samples at each corner and speed):
+
+=========  ==========  =====  =========  ========  ================  ================
+corner     speed       ended  mean       sigma     |mean| + 3 sigma  frozen, 3 sigma
+=========  ==========  =====  =========  ========  ================  ================
+tt         fast        20/20  -15.9 uV   76.8 uV   246.3 uV          2.43 mV
+tt         low power   20/20   +6.3 uV   31.1 uV    99.7 uV          2.32 mV
+ss_cold    fast        20/20   -4.1 uV   66.2 uV   202.8 uV          2.35 mV
+ss_cold    low power   20/20   +8.0 uV   26.9 uV    88.7 uV          2.21 mV
+ff_hot     fast        20/20  -34.9 uV   93.0 uV   313.8 uV          2.47 mV
+ff_hot     low power   20/20   +7.0 uV   36.4 uV   116.3 uV          2.39 mV
+=========  ==========  =====  =========  ========  ================  ================
+
+Every run ended, and no window's halves differed by more than 1.1 uV. The row misses its 60 uV at
+every corner and speed. The residual correlates with the frozen offset (0.44 to 0.47) at 44 to 58
+uV per mV in fast mode and 19 to 22 uV per mV in low power. Forty samples at tt in fast mode
+(``--samples 40 --at speed=1``, with 24 settling periods) give a sigma of 82 uV. A sample draws
+different mismatch here than in martemp's chopofs, whose extra cells take their own draws first,
+so only the statistics of the two benches compare. martemp's gave 177.6 uV at tt in fast mode (CI
+run of 6780389). The 120
+runs took 9 minutes on two threads of a loaded machine, 9 to 15 s a run in fast mode and 5 to 9 s
+in low power (18.1 core-minutes, against 105.2 for martemp's chopofs).
 
 Design failures met
 -------------------
