@@ -387,16 +387,18 @@ of a P1 phase from the mean state of the chopped loop, which ``.ic`` sets from t
 after an ``alterparam`` and ``reset`` (the sample is kept): INP at INN, OUT moved by the frozen
 offset over the servo gain, and NO unchanged. What is left to settle is the residual itself, which
 the servo brings in through the 1.9 us of the input RC. On the nominal circuit, in runs of 60
-periods (fast) and 24 periods (low power) from this start, the mean over the four periods of the
-window lies within 1 % of the start error from its final value after 28 periods in fast mode and
-12 in low power, where the deck opens its window. On the 20 samples at tt in fast mode, 60 settling
-periods move offset_uv by at most 0.57 uV against 28. A run whose window halves differ by more than
-5 uV prints no offset.
+periods (fast) and 24 periods (low power) from this start (copies of the deck with longer records,
+not kept), the mean over the four periods of the window lies within 1 % of the start error from its
+final value after 28 periods in fast mode and 12 in low power, where the deck opens its window. On
+the 20 samples at tt in fast mode, 60 settling periods move offset_uv by at most 0.57 uV against
+28. A run whose window halves differ by more than 5 uV prints no offset. The deck sets no tolerance
+of its own and runs at the options of the configuration with ngspice's default truncation-error
+factor, where martemp's chopofs sets 15.
 
 A start from two held periods, as in martemp's chopofs, leaves part of the frozen offset in the
-window. The same 20 samples at tt in fast mode, started that way and read after 18 periods, moved
-by -17.9 uV per mV of frozen offset (34 uV at most), and 7 of the 20 runs had window halves 5 to
-18 uV apart.
+window. The same 20 samples at tt in fast mode, started that way and read after 18 periods (a copy
+of the deck without the ``.ic`` start, not kept), moved by -17.9 uV per mV of frozen offset (34 uV
+at most), and 7 of the 20 runs had window halves 5 to 18 uV apart.
 
 The nominal circuit gives the residual below in uV (``signoff sim signoff/chopamp.toml chopofs
 --corner tt,ss_cold,ff_hot --samples 0 --at speed=1,0`` on the extraction, and for martemp
@@ -412,7 +414,7 @@ ff_hot     -40.76      -41.12       +3.72            +3.45
 =========  ==========  ===========  ===============  ================
 
 The mismatch samples, ``signoff sim signoff/chopamp.toml chopofs --corner tt,ss_cold,ff_hot -j 2``
-on the extraction (20 samples at each corner and speed):
+on the extraction with the deck of af13686 (20 samples at each corner and speed):
 
 =========  ==========  =====  =========  ========  ================  ================
 corner     speed       ended  mean       sigma     |mean| + 3 sigma  frozen, 3 sigma
@@ -448,3 +450,9 @@ had been placed at the middle of their spines, on a via. The script now puts eac
 longest stretch of its spine between two taps, and makes every spine at least 2 um long.
 
 No rule of the kit's DRC deck failed on any drawing.
+
+In the first low-power runs of the bench on the amplifier alone, P1 closed 485 ns into each 4 us
+half period, because its closing time was written as a time and not from the half period. The
+edges read back from the bench showed it, and the closing time now counts from the half period.
+A ``.func`` call inside a ``?:`` of a ``.param`` stopped ngspice with "Undefined parameter", so the
+bias current has one parameter for each speed.
