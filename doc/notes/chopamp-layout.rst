@@ -449,10 +449,10 @@ In the first build, Magic logged "Moving label ... from metal3 to via2" for seve
 had been placed at the middle of their spines, on a via. The script now puts each label in the
 longest stretch of its spine between two taps, and makes every spine at least 2 um long.
 
-No rule of the kit's DRC deck failed on any drawing.
-
 In the first low-power runs of the bench on the amplifier alone, P1 closed 485 ns into each 4 us
 half period, because its closing time was written as a time and not from the half period. The
 edges read back from the bench showed it, and the closing time now counts from the half period.
 A ``.func`` call inside a ``?:`` of a ``.param`` stopped ngspice with "Undefined parameter", so the
 bias current has one parameter for each speed.
+
+No rule of the kit's DRC deck failed on any drawing.
