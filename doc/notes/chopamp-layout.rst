@@ -430,12 +430,18 @@ ff_hot     low power   20/20   +7.0 uV   36.4 uV   116.3 uV          2.39 mV
 Every run ended, and no window's halves differed by more than 1.1 uV. The row misses its 60 uV at
 every corner and speed. The residual correlates with the frozen offset (0.44 to 0.47) at 44 to 58
 uV per mV in fast mode and 19 to 22 uV per mV in low power. Forty samples at tt in fast mode
-(``--samples 40 --at speed=1``, with 24 settling periods) give a sigma of 82 uV. A sample draws
-different mismatch here than in martemp's chopofs, whose extra cells take their own draws first,
-so only the statistics of the two benches compare. martemp's gave 177.6 uV at tt in fast mode (CI
-run of 6780389). The 120
-runs took 9 minutes on two threads of a loaded machine, 9 to 15 s a run in fast mode and 5 to 9 s
-in low power (18.1 core-minutes, against 105.2 for martemp's chopofs).
+(``--samples 40 --at speed=1``, with 24 settling periods) give a sigma of 82 uV. The 120 runs took
+9 minutes on two threads of a loaded machine, 9 to 15 s a run in fast mode and 5 to 9 s in low
+power (18.1 core-minutes, against 105.2 for martemp's chopofs).
+
+A sample draws different mismatch here than in martemp's chopofs, whose other cells take their
+draws first, and martemp's 20 samples at tt in fast mode give 177.6 uV (mean +17.0 uV, sigma 53.5
+uV, CI run of 6780389, and ``signoff sim signoff/martemp.toml chopofs --corner tt --samples 20 --at
+speed=1`` on d93fba9). With the chopamp instance placed first in copies of both decks (not kept),
+both benches draw the same chopamp: the frozen offsets agree within 2 uV, and the 20 samples at tt
+in fast mode give 259.5 uV alone (sigma 80.6 uV) and 256.3 uV in martemp's chopofs (sigma 80.9 uV).
+offset_uv differs by 25.3 uV at most. The difference follows the frozen offset at -15.6 uV per mV,
+the settling error of martemp's held start, and what remains is 4.4 uV rms (12.2 uV at most).
 
 Design failures met
 -------------------
