@@ -14,9 +14,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# the sensor at the typical corner in both speeds: VOUT and its temperature error
-run: netlists
-	signoff sim signoff/martemp.toml function --corner tt
+# the sensor at the typical corner in both speeds, on the drawn ptat and chopamp as signoff runs it:
+# error, wake-up, supply current, loop residual and chopper period
+run: netlists layout extract
+	signoff sim signoff/martemp.toml sensor --corner tt
 
 test:
 	python3 -m pytest -q tests
