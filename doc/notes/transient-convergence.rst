@@ -173,3 +173,75 @@ Third session of 2026-12-26
   0.003 to 0.128 mV. At ss_cold in low power VOUT swings from 0.58 to 1.71 V over that record, so
   the figure is the loop settling, not ripple. The ripple deck does not yet refuse the fallback (as
   terr does with ``optran 1 1 1 0 0 0``); that change is left for a run of the whole CI.
+
+Ripple runs started from the two held phases
+--------------------------------------------
+The ripple bench no longer starts from a single operating point. It solves the whole sensor with EN
+high and CLK low, which holds the chopper in one phase, and then runs a transient in which one CLK
+rising edge moves the divider to the other phase and CLK stays high while the loop settles. The
+frozen offset cancels in the mean of VB - VAM over the two held states, and a mean beyond 20 uV
+rejects the run. The chopped transient's first point is then solved with VB, VAM, PG, the
+amplifier's Miller node (``xamp.no``), VF and VOUT held by ``.ic`` at the mean of the two states.
+The run is accepted when that first point is the mean (PG and VOUT within 100 uV) and VOUT moves by
+less than 1 mV between the first and the last chopper period of the record. A run that fails a
+check prints an error line and writes no record, so it gives no figure.
+
+The two-phase mean is not exactly the chopped equilibrium. The chopped loop keeps its own residual
+VB - VAM, and VOUT moves towards it by the residual times the gain from VB - VAM to VOUT (about 27)
+with the loop's time constant. The trend line takes out most of that drift. For an exponential drift
+over the record, the part left in the figure is at most 2.5 % of the drift (``meas/ripple.py`` on
+time constants of 2 to 8 us against the 4 us record of fast mode), so the 1 mV bound keeps it under
+1 % of the 2.5 mV limit.
+
+A held phase whose direct Newton iteration fails is solved by a held-phase transient (ngspice's
+``optran``) started from the last Newton iterate, 300 us long in 1 us steps in fast mode and 1 ms
+in low power. gmin and source stepping are switched off for this point, because the transient from
+their last state stopped. The transients' first points keep dynamic gmin stepping, which solves
+them with the slow nodes held where the Newton iteration alone fails. ``reset`` clears the three
+flags of ``optran``, so the deck sets them after each ``reset``.
+
+The remedies below were tried by hand on the decks that ``signoff sim`` writes, with the extracted
+ptat and chopamp, reltol 1e-4 and trtol 7. The runs are three of those that started from ngspice's
+10 us fallback in the CI run of 6780389: ss_cold in fast mode, sample 2 (ss_cold fast 2), ss_cold
+in low power, sample 2 (ss_cold slow 2) and ff_hot in fast mode, sample 5 (ff_hot fast 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - start
+     - runs
+     - result
+   * - held phase by Newton, gmin and source stepping, then a 1 ms held-phase transient in 1 us
+       steps
+     - ss_cold fast 2
+     - all three Newton methods fail, and the transient from the last state of source stepping
+       stops with "timestep too small" at ``xdut.xcore.enh``
+   * - held phase by direct Newton, then a 25 us held-phase transient from its last iterate
+     - ss_cold fast 2
+     - ends, but VOUT is 0.46 and 0.35 V in the two phases (1.167 V settled) and the mean of
+       VB - VAM is -59.6 mV, so the check rejects it
+   * - the same, 300 us in 1 us steps, the other phase by guesses for the other divider state
+     - ss_cold fast 2
+     - VB - VAM is +0.879 and -0.878 mV in the two phases, mean 0.5 uV, both points in 32 s
+   * - the same
+     - ss_cold slow 2, ff_hot fast 5
+     - the held-phase transient keeps the first divider state in both points, so both hold the
+       chopper in the same phase
+   * - the other phase by one CLK edge and a held transient of the same length
+     - ss_cold fast 2, ss_cold slow 2, ff_hot fast 5
+     - two distinct phases in each, mean VB - VAM within 1 uV
+   * - chopped transient from one held phase (the former start)
+     - ss_cold fast 2
+     - VOUT moves by -2.26 mV over the record and VB - VAM averages 98 uV
+   * - first point with VB, VAM, PG, VF and VOUT held, Newton only
+     - ss_cold fast 2
+     - falls through to the held-phase transient, which does not keep ``.ic`` nodes, and starts
+       from one held phase
+   * - the same with dynamic gmin stepping
+     - ss_cold fast 2
+     - converges, and the first point is exactly the mean, but VOUT then moves by 0.39 V over the
+       record. With PG held and no offset at its inputs, the amplifier's Miller capacitor took a
+       wrong charge.
+   * - the same with the Miller node also held
+     - ss_cold fast 2, ff_hot fast 5
+     - VOUT moves by -281 and -642 uV over the record, with a chopped residual of -39 and -91 uV
