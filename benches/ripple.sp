@@ -16,24 +16,30 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 .options reltol=1e-4 trtol=7
 .include tran_nodeset.spice
 
-* start at the two-phase average
-* The loop's slow nodes are held at the mean of the two held-phase solutions while the transient's
-* first point is solved. The amplifier's Miller node (xamp.no) is among them: held at PG alone, the
-* amplifier saw no offset at its inputs, its Miller capacitor took a wrong charge and VOUT moved
-* 0.39 V over the record.
-.param ic_vb=0 ic_vam=0 ic_pg=0 ic_no=0 ic_vf=0 ic_vout=0
+* forced first points
+* Every transient's first point is solved with the loop's slow nodes held by .ic, and dynamic gmin
+* stepping solves it where the direct Newton iteration fails. The amplifier's Miller node (xamp.no)
+* is among them: with PG held and no offset at its inputs, the Miller capacitor took a wrong charge
+* and VOUT moved 0.39 V over the record. The slave latch of the divider is held as well, so that the
+* first point is always in the intended phase.
+.param ic_vb={vaguess} ic_vam={vaguess} ic_pg={supply-1.13} ic_no=0.9 ic_vf={vguess} ic_vout={vguess}
+.param ic_slave={vdd}
 .ic v(xdut.xcore.xanalog.vb)={ic_vb} v(xdut.xcore.xanalog.vam)={ic_vam} v(xdut.pg)={ic_pg}
 .ic v(xdut.xcore.xanalog.xamp.no)={ic_no} v(xdut.xcore.xanalog.vf)={ic_vf} v(vout)={ic_vout}
+.ic v(xdut.xcore.xclk.slave_out)={ic_slave} v(xdut.xcore.xclk.data)={vdd-ic_slave}
 
-* EN is high from the start and CLK starts at once. The record is four whole chopper periods after
-* about three time constants of the loop and the filter; the measurement removes what remains of
-* their settling with its trend line.
+* record
+* Four whole chopper periods after about three time constants of the loop and the filter. The
+* measurement's trend line removes what remains of their settling.
 .param ten=0
 .param tfrom={tclk0 + (speed ? 8u : 50u)}
 .param tstop={tfrom + 4 * tchop}
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
 .csparam supply={vdd}
+.csparam first_edge={tclk0}
+
+* held-phase settling, past the ringing of the held loop
 .param settle={speed ? 300u : 1m}
 .csparam settle={settle}
 .csparam settle_step={settle / 300}
@@ -42,35 +48,40 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 alterparam tg = $temp
 let clock_period = tchop / 2
 set clock_half = "$&clock_period"
+set clock_start = "$&first_edge"
 save v(vout) v(xdut.pg) v(xdut.xcore.xanalog.vb) v(xdut.xcore.xanalog.vam) v(xdut.xcore.xanalog.xamp.no)
-save v(xdut.xcore.xanalog.vf) v(xdut.xcore.p1)
+save v(xdut.xcore.xanalog.vf) v(xdut.xcore.p1) v(xdut.xcore.xclk.slave_out)
 
 * first held phase
-* Where the direct Newton iteration fails, a held-phase transient from its last iterate solves the
-* point. gmin and source stepping are skipped, because the transient from their last state stopped
-* with "timestep too small". reset clears these flags, so they follow every reset.
+* The direct Newton iteration has no solution for some samples, and ngspice's transient from its
+* last iterate either stopped or kept a ringing state, depending on the step. The loop therefore
+* settles in a transient of its own from the guesses, with CLK held low. reset clears the flags
+* of optran, so they follow every reset.
+alterparam tclk0 = 1
 reset
-optran 0 0 0 $&settle_step $&settle 0
-op
-let node = v(xdut.xcore.xanalog.vb)
+optran 0 1 1 $&settle_step $&settle 0
+tran $&settle_step $&settle
+let final = length(v(vout)) - 1
+let node = v(xdut.xcore.xanalog.vb)[$&final]
 set vb_first = "$&node"
-let node = v(xdut.xcore.xanalog.vam)
+let node = v(xdut.xcore.xanalog.vam)[$&final]
 set vam_first = "$&node"
-let node = v(xdut.pg)
+let node = v(xdut.pg)[$&final]
 set pg_first = "$&node"
-let node = v(xdut.xcore.xanalog.xamp.no)
+let node = v(xdut.xcore.xanalog.xamp.no)[$&final]
 set no_first = "$&node"
-let node = v(xdut.xcore.xanalog.vf)
+let node = v(xdut.xcore.xanalog.vf)[$&final]
 set vf_first = "$&node"
-let node = v(vout)
+let node = v(vout)[$&final]
 set vout_first = "$&node"
-let node = v(xdut.xcore.p1)
+let node = v(xdut.xcore.p1)[$&final]
 set p1_first = "$&node"
+let node = v(xdut.xcore.xclk.slave_out)[$&final]
+set slave_first = "$&node"
 
 * second held phase
-* One CLK rising edge moves the divider to the other phase and CLK then stays high while the loop
-* settles. Guesses for the other divider state were tried first, but where the Newton iteration
-* failed its held-phase transient kept the first state.
+* one CLK rising edge moves the divider to the other phase, then CLK stays high
+alterparam tclk0 = $clock_start
 alterparam tclk = 1
 alterparam ic_vb = $vb_first
 alterparam ic_vam = $vam_first
@@ -78,6 +89,7 @@ alterparam ic_pg = $pg_first
 alterparam ic_no = $no_first
 alterparam ic_vf = $vf_first
 alterparam ic_vout = $vout_first
+alterparam ic_slave = $slave_first
 reset
 optran 0 1 1 $&settle_step $&settle 0
 tran $&settle_step $&settle
@@ -124,7 +136,6 @@ else
     alterparam ic_vf = $&node
     let node = ($vout_first + $vout_second) / 2
     alterparam ic_vout = $&node
-    * gmin stepping solves this start with the slow nodes held where Newton alone fails
     alterparam tclk = $clock_half
     reset
     optran 0 1 1 $&settle_step $&settle 0
@@ -132,8 +143,8 @@ else
     echo "$&tfrom" > ripple_start.txt
     echo "$&tchop" > chop_period.txt
 
-    * The first point must be the two-phase average: a failed start falls through to the
-    * held-phase transient, which does not keep the .ic nodes.
+    * A first point that gmin stepping cannot solve falls through to ngspice's own transient,
+    * which does not keep the .ic nodes.
     let start_pg = abs(v(xdut.pg)[0] - ($pg_first + $pg_second) / 2)
     let start_vout = abs(v(vout)[0] - ($vout_first + $vout_second) / 2)
     let start_error_uv = 1e6 * max(start_pg, start_vout)
