@@ -176,15 +176,23 @@ Third session of 2026-12-26
 
 Ripple runs started from the two held phases
 --------------------------------------------
-The ripple bench no longer starts from a single operating point. It solves the whole sensor with EN
-high and CLK low, which holds the chopper in one phase, and then runs a transient in which one CLK
-rising edge moves the divider to the other phase and CLK stays high while the loop settles. The
-frozen offset cancels in the mean of VB - VAM over the two held states, and a mean beyond 20 uV
-rejects the run. The chopped transient's first point is then solved with VB, VAM, PG, the
-amplifier's Miller node (``xamp.no``), VF and VOUT held by ``.ic`` at the mean of the two states.
-The run is accepted when that first point is the mean (PG and VOUT within 100 uV) and VOUT moves by
-less than 1 mV between the first and the last chopper period of the record. A run that fails a
-check prints an error line and writes no record, so it gives no figure.
+The ripple bench no longer starts from an operating point. Each of its three transients begins at a
+first point solved with the loop's slow nodes held by ``.ic`` (VB, VAM, PG, the amplifier's Miller
+node ``xamp.no``, VF and VOUT) together with the divider's slave latch, and dynamic gmin stepping
+solves that point where the direct Newton iteration fails.
+
+#. With EN high and CLK held low, the loop settles from the node guesses in the held phase, for
+   300 us in fast mode and 1 ms in low power, in steps of a three-hundredth of that.
+#. From that state, one CLK rising edge moves the divider to the other phase and CLK stays high
+   while the loop settles for the same time. The frozen offset cancels in the mean of VB - VAM over
+   the two held states, and a mean beyond 20 uV rejects the run, as do two states in one phase.
+#. The chopped transient starts with the slow nodes held at the mean of the two held states, which
+   is close to the chopped equilibrium, and records four chopper periods after 8 us (fast) or 50 us
+   (low power).
+
+The run is accepted when the chopped transient's first point is that mean (PG and VOUT within
+100 uV) and VOUT moves by less than 1 mV between the first and the last chopper period of the
+record. A run that fails a check prints an error line and writes no record, so it gives no figure.
 
 The two-phase mean is not exactly the chopped equilibrium. The chopped loop keeps its own residual
 VB - VAM, and VOUT moves towards it by the residual times the gain from VB - VAM to VOUT (about 27)
@@ -193,17 +201,17 @@ over the record, the part left in the figure is at most 2.5 % of the drift (``me
 time constants of 2 to 8 us against the 4 us record of fast mode), so the 1 mV bound keeps it under
 1 % of the 2.5 mV limit.
 
-A held phase whose direct Newton iteration fails is solved by a held-phase transient (ngspice's
-``optran``) started from the last Newton iterate, 300 us long in 1 us steps in fast mode and 1 ms
-in low power. gmin and source stepping are switched off for this point, because the transient from
-their last state stopped. The transients' first points keep dynamic gmin stepping, which solves
-them with the slow nodes held where the Newton iteration alone fails. ``reset`` clears the three
-flags of ``optran``, so the deck sets them after each ``reset``.
+``reset`` clears the three flags of ngspice's ``optran`` command, so the deck sets them after each
+``reset``. The first flag of ``optran`` is ngspice's ``noopiter``: 1 skips the direct Newton
+iteration and starts with gmin stepping.
 
+What was tried
+~~~~~~~~~~~~~~
 The remedies below were tried by hand on the decks that ``signoff sim`` writes, with the extracted
-ptat and chopamp, reltol 1e-4 and trtol 7. The runs are three of those that started from ngspice's
-10 us fallback in the CI run of 6780389: ss_cold in fast mode, sample 2 (ss_cold fast 2), ss_cold
-in low power, sample 2 (ss_cold slow 2) and ff_hot in fast mode, sample 5 (ff_hot fast 5).
+ptat and chopamp, reltol 1e-4 and trtol 7. Three of the runs started from ngspice's 10 us fallback
+in the CI run of 6780389: ss_cold in fast mode, sample 2 (ss_cold fast 2), ss_cold in low power,
+sample 2 (ss_cold slow 2) and ff_hot in fast mode, sample 5 (ff_hot fast 5). tt slow 1 and 2 are the
+first two low-power samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -211,32 +219,41 @@ in low power, sample 2 (ss_cold slow 2) and ff_hot in fast mode, sample 5 (ff_ho
    * - start
      - runs
      - result
-   * - held phase by Newton, gmin and source stepping, then a 1 ms held-phase transient in 1 us
-       steps
+   * - held phase by Newton, gmin and source stepping, then ngspice's held-phase transient for 1 ms
+       in 1 us steps
      - ss_cold fast 2
      - all three Newton methods fail, and the transient from the last state of source stepping
        stops with "timestep too small" at ``xdut.xcore.enh``
-   * - held phase by direct Newton, then a 25 us held-phase transient from its last iterate
+   * - held phase by direct Newton, then ngspice's held-phase transient from its last iterate for
+       25 us
      - ss_cold fast 2
      - ends, but VOUT is 0.46 and 0.35 V in the two phases (1.167 V settled) and the mean of
        VB - VAM is -59.6 mV, so the check rejects it
-   * - the same, 300 us in 1 us steps, the other phase by guesses for the other divider state
+   * - the same for 300 us in 1 us steps, the other phase by guesses for the other divider state
      - ss_cold fast 2
      - VB - VAM is +0.879 and -0.878 mV in the two phases, mean 0.5 uV, both points in 32 s
    * - the same
      - ss_cold slow 2, ff_hot fast 5
      - the held-phase transient keeps the first divider state in both points, so both hold the
        chopper in the same phase
-   * - the other phase by one CLK edge and a held transient of the same length
+   * - the other phase by one CLK edge
      - ss_cold fast 2, ss_cold slow 2, ff_hot fast 5
-     - two distinct phases in each, mean VB - VAM within 1 uV
+     - two phases in each, mean VB - VAM within 0.5 uV
+   * - the same
+     - tt slow 1 and 2
+     - ngspice's held-phase transient stops with "timestep too small" in a Q unit (``x213``) in
+       tt slow 1 at 3.3 us steps and in tt slow 2 at 1 us steps, and ends in the other; the edge
+       run of tt slow 2 ended in the phase of the first state
+   * - held phases settled by transients of the deck's own from forced first points
+     - tt slow 1 and 2
+     - see the figures below
    * - chopped transient from one held phase (the former start)
      - ss_cold fast 2
      - VOUT moves by -2.26 mV over the record and VB - VAM averages 98 uV
-   * - first point with VB, VAM, PG, VF and VOUT held, Newton only
+   * - chopped start with VB, VAM, PG, VF and VOUT held, Newton only
      - ss_cold fast 2
-     - falls through to the held-phase transient, which does not keep ``.ic`` nodes, and starts
-       from one held phase
+     - falls through to ngspice's held-phase transient, which does not keep ``.ic`` nodes, and
+       starts from one held phase
    * - the same with dynamic gmin stepping
      - ss_cold fast 2
      - converges, and the first point is exactly the mean, but VOUT then moves by 0.39 V over the
@@ -245,3 +262,69 @@ in low power, sample 2 (ss_cold slow 2) and ff_hot in fast mode, sample 5 (ff_ho
    * - the same with the Miller node also held
      - ss_cold fast 2, ff_hot fast 5
      - VOUT moves by -281 and -642 uV over the record, with a chopped residual of -39 and -91 uV
+
+Figures
+~~~~~~~
+Every run below ended with the deck of commit e8b2437 and printed a figure. They are hand runs of
+the decks that ``signoff sim`` writes (extracted ptat and chopamp), with ``meas/ripple.py`` as the
+configuration calls it, one ngspice thread each on the shared machine. The CI column gives what the
+same run printed from ngspice's 10 us fallback in the CI run of 6780389, where the note above names
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VB - VAM held (uV)
+     - mean (uV)
+     - drift (uV)
+     - residual (uV)
+     - ripple (mV)
+     - CI (mV)
+     - wall (s)
+   * - ss_cold fast 2
+     - +879, -878
+     - 0.5
+     - -281
+     - -39.4
+     - 0.0380
+     - 2.46 or 3.62
+     - 338
+   * - ss_cold slow 2
+     - +813, -814
+     - -0.5
+     - 73
+     - -15.8
+     - 0.0372
+     - 2.46 or 3.62
+     - 283
+   * - ff_hot fast 5
+     - -270, +270
+     - 0.0
+     - -642
+     - -90.6
+     - 0.0151
+     - 0.92
+     - 337
+   * - tt slow 1
+     - +297, -296
+     - 0.5
+     - 16
+     - 5.9
+     - 0.0228
+     - -
+     - 287
+   * - tt slow 2
+     - +855, -856
+     - -0.5
+     - 33
+     - -20.7
+     - 0.0672
+     - -
+     - 338
+
+Drift is the move of VOUT between the first and the last chopper period of the record, and
+residual the mean of VB - VAM over the record. The whole bench of 60 runs has not been run with
+this deck. At 280 to 340 s a run it would take about five core-hours, against 56.5 core-minutes in
+the CI run of 6780389 at the fixture's reltol 1e-3 and trtol 40. Nearly all of a run is the chopped
+transient at reltol 1e-4 and trtol 7, since the two held-phase transients take large steps.
