@@ -11,9 +11,6 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 .param vdd=3.3 vddd=1.2 speed=1
 .include tran_fixture.spice
 
-* stands for the common transient set of the configuration's [spice] line (gear, reltol 1e-4 and
-* ngspice's own trtol 7) until the fixture takes it over
-.options reltol=1e-4 trtol=7
 .include tran_nodeset.spice
 
 * forced first points

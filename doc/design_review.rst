@@ -233,3 +233,107 @@ Review of the first circuit
      - The ring dummies are the kit cell with emitter and base erased, so they extract as no
        device (design note "Drawn ptat core").
      - ptat's LVS (769 devices) and its extraction (729 npn13G2)
+
+Review of release 0.2 in progress
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2.1
+     - A user's deck with a plain PULSE CLK (10 ns edges, 40 % duty, tt, 3.6 V) stops ngspice at
+       the first CLK edge after EN, and each bench chose its own tolerances.
+     - Blocks the user's own simulation
+     - Not fixed. A copy of the sensor bench with plain PULSE edges stopped under every option set
+       that ends in a time CI can carry, and ran 71 minutes without ending at trtol 1 (design note
+       "Clocked transients stopping in the simulator", section "Plain clock edges and one set of
+       options"). The sensor bench draws each CLK and EN edge in four pieces with 50 fF of pin
+       wiring at the transient fixture's options, which the README's section "Simulating martemp
+       in a deck" gives users. The other clocked benches keep their own tolerances
+       (``option-set`` in ``signoff/pending``).
+     - sensor at every corner; ``option-set`` in ``signoff/pending``
+   * - R2.2
+     - The drawn chopamp gives 198 uV of chopped residual at ff_hot in fast mode: the output
+       chopper swaps drains whose levels only matching makes equal.
+     - Blocks chop_offset
+     - Not built in this release: the output chopper moves to the sources of a cascode in a folded
+       first stage, and the layout is drawn again, after release 0.3. chop_offset stays in
+       ``signoff/pending`` with its figures.
+     - chopofs in both configurations; loop_residual
+   * - R2.3
+     - One npn13G2 unit has no direct Newton solution over much of its range, so terr, ripple and
+       the loop residual had runs without a state.
+     - Blocks temp_error, ripple and loop_residual
+     - R23FIX
+     - R23COV
+   * - R2.4
+     - function, wake and idd ran the same EN-rise transient three times.
+     - Costs CI
+     - One bench, ``sensor``, wakes the sensor once for each corner and speed and prints the
+       settled error, the wake-up time, the supply current and the loop residual from one record.
+     - sensor at every corner; the README's core-minute table
+   * - R2.5
+     - wake_fast is 45.7 us at ss_cold, and startup read low power 150 us after the ramp, before
+       the loop can have settled at ss_cold.
+     - Blocks wake_fast and startup
+     - startup now reads four chopper periods that open at the wake-up limit of its speed (40 and
+       400 us) after the ramp. The preset of PG and the Miller capacitor (FC6) is not built in this
+       release, so wake_fast stays in ``signoff/pending``.
+     - startup and sensor at every corner
+   * - R2.6
+     - chopamp's own configuration ran its amplifier behind the schematic lvlshift, clkgen and
+       bias, so the row could only be judged as schematic.
+     - Blocks chopamp's sign-off
+     - ``signoff/chopamp.toml`` lists chopamp alone. Its chopofs deck,
+       ``benches/chopofs_alone.sp``, drives the phases, enables and PB from the bench with the
+       edges, dead times, levels and bias current read from martemp's chopofs at each corner, and
+       starts at the average chopped state (design note "Drawn loop amplifier", section "Offset
+       bench of the amplifier alone").
+     - chopofs in ``signoff/chopamp.toml``
+   * - R2.7
+     - The benches summed to about 555 core-minutes at the lock's run counts.
+     - Costs CI
+     - A cost table of runs and timed minutes a run decides options, record lengths and the dc
+       method (README, "CI cost").
+     - The README's core-minute table; ``ci-budget`` in ``signoff/pending`` while it exceeds 240
+   * - R2.8
+     - Read like function, the residual window opened before the ss_cold fast wake-up had ended.
+     - Blocks loop_residual
+     - The sensor bench reads its figures over the last eight chopper periods, and
+       ``meas/sensor.py`` prints none unless that window opens four loop time constants (2.5 us
+       fast, 6.5 us low power) after the wake-up measured in the same record; a residual whose two
+       half-windows differ by more than 5 uV is held back.
+     - sensor at every corner; ``tests/test_sensor.py``
+   * - R2.9
+     - The 10 mV balance check passed ringing states 5 to 41 C off.
+     - Blocks temp_error, risks false passes
+     - R29FIX
+     - R29COV
+   * - R2.10
+     - A folded first stage with the output chopper at the cascode sources would leave the load
+       mirror outside both choppers.
+     - Blocks chop_offset after R2.2
+     - Belongs to the redesign of R2.2, not built in this release.
+     - chopofs in both configurations, once R2.2 is built
+   * - R2.11
+     - A plain-edge bench of lvlshift and clkgen alone never wakes the array or the start-up
+       circuit.
+     - Blocks the user's own simulation
+     - The sensor bench wakes the whole sensor with CLK at 1 ns edges and 60 % duty in fast mode
+       and 10 ns edges and 40 % duty in low power, through 1 kohm, at every corner. Its edges are
+       still drawn in four pieces with 50 fF of pin wiring, as for R2.1. At ss_cold in low power
+       the chopper does not divide at the fixture's options, and the bench's period check holds
+       that run's figures back.
+     - sensor at every corner; ``option-set`` in ``signoff/pending``
+   * - R2.12
+     - ``make run`` on a fresh clone stopped for want of the ptat extraction.
+     - Blocks a newcomer
+     - ``make run`` depends on the netlists, the layout and the extraction, and runs the sensor
+       bench at tt in both speeds.
+     - ``make run`` on a fresh clone

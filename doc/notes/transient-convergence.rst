@@ -328,3 +328,51 @@ residual the mean of VB - VAM over the record. The whole bench of 60 runs has no
 this deck. At 280 to 340 s a run it would take about five core-hours, against 56.5 core-minutes in
 the CI run of 6780389 at the fixture's reltol 1e-3 and trtol 40. Nearly all of a run is the chopped
 transient at reltol 1e-4 and trtol 7, since the two held-phase transients take large steps.
+
+Plain clock edges and one set of options
+----------------------------------------
+A user's deck drives CLK with a plain PULSE. To find a set of options under which such a deck ends,
+the sensor bench was copied with CLK and EN as plain PULSE sources through 1 kohm, no pin load,
+10 ns edges and 40 % duty, and run at tt with VDD at 3.6 V in fast mode, EN rising at 5 us, for
+80 us (``signoff sim`` of a scratch configuration, one option set a copy, 2026-12-26, drawn ptat
+and chopamp extracted). The configuration's gear and rshunt and cshunt applied to every copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options added
+     - result
+   * - reltol 1e-4, trtol 7 (ngspice's own)
+     - stopped at 11.10 us, at a CLK edge, "trouble with node" in the EN level shifter (5.3 minutes)
+   * - reltol 1e-4, trtol 7, 50 fF on EN, SPEED and CLK
+     - stopped at 12.10 us in a Q1 unit (6.2 minutes)
+   * - reltol 1e-4, trtol 15, 50 fF on the pins
+     - stopped at 5.60 us in a Q1 unit (2.1 minutes)
+   * - reltol 1e-3, trtol 40, chgtol 1e-17
+     - stopped at 5.86 us in a Q1 unit
+   * - reltol 1e-4, chgtol 1e-17 and 1e-16 (charge tolerance of the small logic devices tightened)
+     - had not ended after 35 and 28 minutes; stopped by hand
+   * - reltol 1e-4, trtol 1
+     - had not ended after 71 minutes; stopped by hand
+
+Every stop lay within a few microseconds of EN or at a CLK edge, and the Q1 stops name the first
+unit of the 81 on VA. No set that ends in a time CI can carry was found, so the sensor bench keeps
+the transient fixture's edges, each drawn as four quarter-swing pieces with 50 fF of pin wiring,
+and the fixture's options (reltol 1e-3, trtol 40). The same bench with reltol 1e-4 and trtol 7 took
+34 minutes in low power at tt against 7 minutes (1e-3, 40), and gave the same wake-up within
+1.3 us, the same error within 0.011 C, and a loop residual of 6.0 uV against 2.3 uV; in fast mode
+it had not ended after 39 minutes, where the fixture's options took 9. R2.1 and R2.11 of the design
+review stay open in ``signoff/pending``.
+
+The assignment of the two CLK waveforms to the speeds was then tried both ways at the fixture's
+options (``signoff sim signoff/martemp.toml sensor`` at the three corners and scratch copies,
+2026-12-26). With 10 ns edges and 40 % duty in fast mode the runs at ss_cold and ff_hot stopped
+12.1 and 11.8 us into the run, in a Q1 unit and at node EN. With 1 ns edges and 60 % duty in fast
+mode and 10 ns edges and 40 % duty in low power, every run ended, in 9 to 10 minutes fast and 7
+to 10 minutes in low power, and the bench keeps that assignment. In the low-power run at ss_cold
+the chopper did not divide: over the last 120 us P1 rose after 8, 12, 20 and 24 us, and P2 rose
+at single CLK periods, while CLKH rose every 4 us (scratch copy saving P1, P2 and CLKH). chop_window
+runs the same CLK waveform at ss_cold in low power at reltol 1e-4 and trtol 7 and divides, so the
+fixture's looser step control is the suspect; it was not shown. ``meas/sensor.py`` counts P1's
+periods over the final window and prints no figure when one differs from the chopper period by
+more than 1 %, so that run gives none.

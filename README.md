@@ -173,6 +173,30 @@ With VDD present and VDDD absent, every level shifter holds its output low, so t
 powered down. In power-down clkgen holds P1 and Q high and P2 low, and the divider's latches rest
 in the state that its first rising CLK edge after EN leaves.
 
+## Simulating martemp in a deck
+
+    .options method=gear reltol=1e-3 trtol=40 itl4=100 klu rshunt=1e12 cshunt=1e-15
+
+These are the transient options of the sensor bench, `benches/sensor.sp`, which wakes the sensor
+from power-down by EN with CLK running at every corner. Include the kit's corner libraries,
+`spice/cells.spice` (the leaf netlists that `make netlists` writes) and `spice/martemp.spice`,
+and drive the logic pins as that bench does:
+
+    * CLK, 2 MHz, 1 ns edges: each edge drawn as four quarter-swing pulses in series
+    vclk0 clk_source clk_1 pulse(0 {vddd/4} 100n 0.25n 0.25n {0.6*500n + 0.5n} 500n)
+    vclk1 clk_1 clk_2 pulse(0 {vddd/4} 100.25n 0.25n 0.25n {0.6*500n} 500n)
+    vclk2 clk_2 clk_3 pulse(0 {vddd/4} 100.5n 0.25n 0.25n {0.6*500n - 0.5n} 500n)
+    vclk3 clk_3 0 pulse(0 {vddd/4} 100.75n 0.25n 0.25n {0.6*500n - 1n} 500n)
+    rclk clk_source CLK 1k
+    cwire_clk CLK 0 50f
+
+EN and SPEED are drawn the same way, each through 1 kohm with 50 fF of wiring. A plain PULSE
+edge on CLK or EN still stops ngspice with "timestep too small" a few microseconds after EN, under
+every option set tried at a run time the benches can afford (design note "Clocked transients
+stopping in the simulator"), so this stands in `signoff/pending`. Save only the nodes that the
+deck measures: a fast-mode run of 80 us takes about 8 minutes on one core, most of it in the 729
+npn13G2 units of the core.
+
 ## Use
 
     make netlists        # xschem netlists of the leaf cells into build/xschem
