@@ -2,8 +2,8 @@
 * ph = 1 holds phase 1, ph = 0 phase 2; tg is the temperature the node guesses are made for
 .param ph=1 tg=27 supply={vdd}
 
-* the phase drivers follow vph, so a dc sweep of vph moves from one solved phase to the other
-* and a sweep of the supply carries the logic levels with it
+* the phase drivers follow vph, whose waveform the decks set for their held-phase transients,
+* and a change of the supply carries the logic levels with it
 vph PH 0 {ph}
 benh ENH 0 V=V(VDD)
 venhb ENHB 0 0
@@ -19,8 +19,9 @@ bq Q 0 V=V(PH)*V(VDD)
 bqb QB 0 V=(1-V(PH))*V(VDD)
 
 * node guesses for the K1 = 81 array, fitted to the solved extracted core at the three corners from
-* -40 to 105 C; the direct solution still fails at some temperatures and samples, even from the
-* solved node voltages (design note "Operating points of the dc benches")
+* -40 to 105 C; they start the held-phase transients as initial conditions, since the direct
+* solution fails at some temperatures and samples even from the solved node voltages (design note
+* "Operating points of the dc benches")
 .param vguess={5m*(tg+273.15)} vaguess={0.597-1.65m*(tg-27)} dt={tg-27}
 .param tailguess={speed ? 0.684-1.3m*dt : 0.582-1.6m*dt}
 .param pbguess={speed ? 0.98-0.6m*dt : 0.74-1.2m*dt}
@@ -35,3 +36,14 @@ bqb QB 0 V=(1-V(PH))*V(VDD)
 .nodeset v(PG)={supply-1.348-0.3m*dt} v(xdut.pcas)={supply-1.538-0.8m*dt}
 .nodeset v(xdut.pb)={supply-pbguess} v(xdut.ibias)={0.843-0.5m*dt}
 .nodeset v(xdut.xamp.no)={drainguess} v(xdut.xamp.nd)={drainguess} v(xdut.xamp.t)={vaguess+sourceguess}
+
+* the same guesses as initial conditions of the held-phase transients (tran uic)
+.ic v(xdut.vptat)={vguess} v(xdut.vf)={vguess} v(vout)={vguess}
+.ic v(xdut.xbuf.tail)={vguess+tailguess}
+.ic v(xdut.xptat.va)={vaguess} v(xdut.vb)={vaguess} v(xdut.vam)={vaguess}
+.ic v(xdut.xptat.q2)={0.487-2.0m*dt}
+.ic v(xdut.xptat.a)={supply-0.464-1.0m*dt} v(xdut.xptat.b)={supply-0.464-1.0m*dt}
+.ic v(xdut.xptat.o)={supply-0.464-1.0m*dt} v(xdut.xptat.i)={supply-0.464-1.0m*dt}
+.ic v(PG)={supply-1.348-0.3m*dt} v(xdut.pcas)={supply-1.538-0.8m*dt}
+.ic v(xdut.pb)={supply-pbguess} v(xdut.ibias)={0.843-0.5m*dt}
+.ic v(xdut.xamp.no)={drainguess} v(xdut.xamp.nd)={drainguess} v(xdut.xamp.t)={vaguess+sourceguess}

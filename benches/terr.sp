@@ -20,38 +20,67 @@ xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_anal
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
-* Only a Newton solution (direct, gmin or source stepping) is taken. ngspice's last fallback, the
-* state 10 us into a transient from power-up, finds the held-phase loop still ringing, and the
-* ringing passes through balance, so the check below cannot tell such a state from the operating
-* point; a 300 us transient made the bench cost 235 core-minutes and still stopped in 8 runs (design
-* note "Operating points of the dc benches"). With the fallback off, such a run gives no value.
-optran 1 1 1 0 0 0
+* Each phase is held in turn in one transient started from the node guesses, and the state at the
+* end of each hold is taken. Newton's answers are not used: where the direct solution fails,
+* ngspice's own fallbacks left states up to 0.2 C from the settled transient with the loop still
+* balanced (design note "Operating points of the dc benches").
 set t = $temp
 alterparam tg = $t
 reset
 set temp = $t
 
-* phase 1 solved from the node guesses, phase 2 continued from it in the same load
+* hold and phase edge
+let hold = 300u
+let edge = 1u
+let end1 = hold
+let rise = hold + edge
+let end2 = 2 * hold + edge
+let before1 = end1 - hold / 5
+let before2 = end2 - hold / 5
+alter vph pwl = [ 0 1 $&end1 1 $&rise 0 $&end2 0 ]
 save v(vout) v(xdut.vptat) v(xdut.vb) v(xdut.vam) v(xdut.xptat.q2)
-dc vph 1 0 -1
-let vout_avg = mean(v(vout))
+tran 1u $&end2 0 10u uic
+
+* state at the last time point of each hold; meas would round it to seven digits
+let dvb = v(xdut.vb) - v(xdut.vam)
+let core_gain = v(xdut.vptat) / (v(xdut.vb) - v(xdut.xptat.q2))
+let points = length(time)
+let at1 = points * mean(time le end1 + edge / 1000) - 1
+let at2 = points - 1
+let early1 = points * mean(time le before1) - 1
+let early2 = points * mean(time le before2) - 1
+let vout_p1 = v(vout)[at1]
+let vout_p2 = v(vout)[at2]
+let dvb_p1 = dvb[at1]
+let dvb_p2 = dvb[at2]
+let gain_p1 = core_gain[at1]
+let gain_p2 = core_gain[at2]
+let drift_p1 = 1e6 * abs(vout_p1 - v(vout)[early1])
+let drift_p2 = 1e6 * abs(vout_p2 - v(vout)[early2])
+
+let vout_avg = (vout_p1 + vout_p2) / 2
 let err_held = vout_avg / 5m - ($t + 273.15)
 
 * The held phases leave out the residual that chopping leaves. Each sample adds the chop_offset
 * limit (60 uV at the amplifier's input) through the loop gain from VB - VAM to VPTAT, in the
 * direction that makes its error larger.
-let gain = mean(v(xdut.vptat) / (v(xdut.vb) - v(xdut.xptat.q2)))
-let residual_c = 60u * gain / 5m
+let residual_c = 60u * (gain_p1 + gain_p2) / 2 / 5m
 let err_c = err_held >= 0 ? err_held + residual_c : err_held - residual_c
 
-* A state with VB more than 10 mV from VAM, five times the amplifier's frozen offset at 3 sigma, is
-* not the sensor's operating point, and the run prints no temperature error.
-let balance_mv = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
-print balance_mv
-if balance_mv > 10
-  echo "error: the loop is out of regulation at the solved point, VB - VAM reaches $&balance_mv mV"
+* The frozen offset cancels in the mean of VB - VAM over the two phases, so a mean beyond 20 uV
+* is a state off the loop's equilibrium. A state whose output still moves over the last fifth of
+* its hold has not settled.
+let balance_uv = 1e6 * (dvb_p1 + dvb_p2) / 2
+let drift_uv = drift_p1 gt drift_p2 ? drift_p1 : drift_p2
+print balance_uv drift_uv
+if abs(balance_uv) > 20
+  echo "error: the held phases are off the loop's equilibrium, mean VB - VAM is $&balance_uv uV"
 else
-  print err_held residual_c err_c
+  if drift_uv > 5
+    echo "error: the held phases have not settled, VOUT moves by $&drift_uv uV"
+  else
+    print err_held residual_c err_c
+  end
 end
 .endc
 .end
