@@ -29,8 +29,7 @@ alterparam tg = $t
 reset
 set temp = $t
 
-* hold and phase edge
-let hold = 300u
+let hold = const.hold
 let edge = 1u
 let end1 = hold
 let rise = hold + edge
