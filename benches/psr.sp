@@ -20,45 +20,58 @@ xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_anal
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
-* Where the direct solution fails, ngspice steps gmin, then the sources, and last takes the state
-* of a transient from power-up; its default 10 us ends while the held-phase loop still rings, so
-* that transient runs 1 ms in 1 us steps, long enough in both speeds (design note "Operating
-* points of the dc benches")
-optran 1 1 1 1u 1m 0
+* Both phases at 3.0 V, then both at 3.6 V, each supply in its own held-phase transient from the
+* node guesses for that supply, checked as in terr
 set t = $temp
+set level = low
+foreach supply 3.0 3.6
+  alterparam tg = $t
+  alterparam supply = $supply
+  reset
+  set temp = $t
 
-* Both phases at 3.0 V, then both at 3.6 V, each supply solved afresh with its own node guesses.
-* One sweep of both sources (phase inside, supply outside) failed its first operating point at
-* ss_cold in fast mode in every method, where the same point of one sweep of the phase converged
-* directly.
-alterparam tg = $t
-alterparam supply = 3.0
-reset
-set temp = $t
-save v(vout) v(xdut.vb) v(xdut.vam)
-dc vph 1 0 -1
-let vout_avg = mean(v(vout))
-let balance_mv = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
-set low_plot = $curplot
+  let hold = const.hold
+  let end1 = hold
+  let rise = hold + 1u
+  let end2 = 2 * hold + 1u
+  let before1 = end1 - hold / 5
+  let before2 = end2 - hold / 5
+  alter vph pwl = [ 0 1 $&end1 1 $&rise 0 $&end2 0 ]
+  save v(vout) v(xdut.vb) v(xdut.vam)
+  tran 1u $&end2 0 10u uic
 
-alterparam supply = 3.6
-reset
-set temp = $t
-save v(vout) v(xdut.vb) v(xdut.vam)
-dc vph 1 0 -1
-let vout_avg = mean(v(vout))
-let shift_c = (vout_avg - {$low_plot}.vout_avg) / 5m
+  let dvb = v(xdut.vb) - v(xdut.vam)
+  let points = length(time)
+  let at1 = points * mean(time le end1 + 1n) - 1
+  let at2 = points - 1
+  let early1 = points * mean(time le before1) - 1
+  let early2 = points * mean(time le before2) - 1
+  let vout_avg = (v(vout)[at1] + v(vout)[at2]) / 2
+  let balance_uv = 1e6 * (dvb[at1] + dvb[at2]) / 2
+  let drift_p1 = 1e6 * abs(v(vout)[at1] - v(vout)[early1])
+  let drift_p2 = 1e6 * abs(v(vout)[at2] - v(vout)[early2])
+  let drift_uv = drift_p1 gt drift_p2 ? drift_p1 : drift_p2
+  print balance_uv drift_uv
+  set plot_{$level} = $curplot
+  set level = high
+end
 
-* a state with VB more than 10 mV from VAM is not the sensor's operating point (see terr)
-let balance_high = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
-let balance_low = {$low_plot}.balance_mv
+let shift_c = ({$plot_high}.vout_avg - {$plot_low}.vout_avg) / 5m
+let balance_low = abs({$plot_low}.balance_uv)
+let balance_high = abs({$plot_high}.balance_uv)
+let drift_low = {$plot_low}.drift_uv
+let drift_high = {$plot_high}.drift_uv
 * "gt", not ">": in a let command ngspice reads "> name" as output sent to a file
-let balance_mv = balance_high gt balance_low ? balance_high : balance_low
-print balance_mv
-if balance_mv > 10
-  echo "error: the loop is out of regulation at a solved point, VB - VAM reaches $&balance_mv mV"
+let balance_uv = balance_high gt balance_low ? balance_high : balance_low
+let drift_uv = drift_high gt drift_low ? drift_high : drift_low
+if balance_uv > 20
+  echo "error: a supply's held phases are off the loop's equilibrium, mean VB - VAM reaches $&balance_uv uV"
 else
-  print shift_c
+  if drift_uv > 5
+    echo "error: a supply's held phases have not settled, VOUT moves by $&drift_uv uV"
+  else
+    print shift_c
+  end
 end
 .endc
 .end

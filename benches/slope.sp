@@ -20,25 +20,46 @@ xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PG PG VOUT martemp_anal
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
-* Where the direct solution fails, ngspice steps gmin, then the sources, and last takes the state
-* of a transient from power-up; its default 10 us ends while the held-phase loop still rings, so
-* that transient runs 1 ms in 1 us steps, long enough in both speeds (design note "Operating
-* points of the dc benches")
-optran 1 1 1 1u 1m 0
+* each temperature solved as in terr: both phases held in turn in one transient from the node
+* guesses, checked, and averaged
 echo "temp vout" > slope.txt
 foreach t -40 27 105
   alterparam tg = $t
   reset
   set temp = $t
+
+  let hold = const.hold
+  let end1 = hold
+  let rise = hold + 1u
+  let end2 = 2 * hold + 1u
+  let before1 = end1 - hold / 5
+  let before2 = end2 - hold / 5
+  alter vph pwl = [ 0 1 $&end1 1 $&rise 0 $&end2 0 ]
   save v(vout) v(xdut.vb) v(xdut.vam)
-  dc vph 1 0 -1
-  let vout_avg = mean(v(vout))
-  * a state with VB more than 10 mV from VAM is not the sensor's operating point (see terr)
-  let balance_mv = 1e3 * vecmax(abs(v(xdut.vb) - v(xdut.vam)))
-  if balance_mv > 10
-    echo "error: at $t C the loop is out of regulation, VB - VAM reaches $&balance_mv mV"
+  tran 1u $&end2 0 10u uic
+
+  let dvb = v(xdut.vb) - v(xdut.vam)
+  let points = length(time)
+  let at1 = points * mean(time le end1 + 1n) - 1
+  let at2 = points - 1
+  let early1 = points * mean(time le before1) - 1
+  let early2 = points * mean(time le before2) - 1
+  let vout_avg = (v(vout)[at1] + v(vout)[at2]) / 2
+  let balance_uv = 1e6 * (dvb[at1] + dvb[at2]) / 2
+  let drift_p1 = 1e6 * abs(v(vout)[at1] - v(vout)[early1])
+  let drift_p2 = 1e6 * abs(v(vout)[at2] - v(vout)[early2])
+  let drift_uv = drift_p1 gt drift_p2 ? drift_p1 : drift_p2
+  print balance_uv drift_uv
+
+  * the state checks of terr
+  if abs(balance_uv) > 20
+    echo "error: at $t C the held phases are off the loop's equilibrium, mean VB - VAM is $&balance_uv uV"
   else
-    echo "$t $&vout_avg" >> slope.txt
+    if drift_uv > 5
+      echo "error: at $t C the held phases have not settled, VOUT moves by $&drift_uv uV"
+    else
+      echo "$t $&vout_avg" >> slope.txt
+    end
   end
 end
 .endc
