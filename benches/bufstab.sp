@@ -50,6 +50,8 @@ set tran_plot = $curplot
 * The ac analysis needs ngspice's own operating point, which the transient cannot hand over.
 * After "tran uic", ngspice's transient op restarts from the same initial conditions, so with
 * Newton off it repeats phase 1 of the transient above. Its VOUT is checked against that state.
+* Its steps are capped at 1 us, since with 10 us steps the low-power op ran into nan. The ac
+* analysis repeats the same transient op, so it is made at the checked state.
 alter vph pwl = [ 0 1 1 1 ]
 optran 0 0 0 1u $&hold 0
 op

@@ -12,7 +12,7 @@ transient from power-up, reached.
 
 Findings
 --------
-Three faults were found, one of the bench and two of the simulation.
+Faults of the bench and of the simulation were found.
 
 * **The fast-mode FASTHB level of the dc fixture.** The fixture drove FASTHB with
   ``V={1-speed}*V(VDD)``. ngspice put the braced expression into the behavioural source as text,
@@ -73,11 +73,374 @@ Three faults were found, one of the bench and two of the simulation.
   30 us before it settles at 1.8930 V after about 120 us, the value that source stepping converges
   to. A state taken 10 us into such a transient is anywhere on that swing.
 
-Remedy
+* **Newton's answers can be off with the loop balanced.** On terr at ff_hot, 105 C, sample 1 (the
+  deck of ``signoff sim signoff/martemp.toml terr --corner ff_hot --samples 4 --at temp=105``, run
+  by hand with its control block changed), gmin and source stepping failed and ngspice's transient
+  op of 300 us gave phase 1, from which Newton continued phase 2. VOUT was 1.886476 V and
+  1.906283 V. A transient with each phase held for 2 ms gives 1.886014 V and 1.905219 V, and holds
+  them to 1e-8 V from 250 us on. The two states differ by 0.15 C in the error, yet mean VB - VAM
+  is 0.48 uV in the first and 0.68 uV in the second, so no balance check can tell them apart. At
+  reltol 1e-6 Newton's phase 2 moved to 1.909710 V, while the transient at reltol 1e-6 repeated
+  its values to 1e-8 V: the iteration meets its convergence test short of the solution. Where gmin
+  stepping converged (sample 2 of the same run), the two methods agree to 0.0025 C.
+* **optran before reset.** The first three arguments of ``optran`` given ahead of ``reset`` did not
+  hold after it: with ``optran 1 0 0 1u 300u 0`` ahead of ``reset``, gmin and source stepping still
+  ran. The benches give ``optran`` after ``reset``.
+* **The small-signal analysis repeats the transient op.** ac and noise run ngspice's operating
+  point again with the ``optran`` settings in force. In a trial of loopstab at tt in fast mode
+  whose ac ran after a 50 us transient op, loop_pm read 67.0 deg against 74.9 deg at the checked
+  state, with the checked ``op`` itself within 0.05 uV. The benches keep one setting for both.
+* **ngspice's transient op from power-up stops in low power.** With Newton off, the op of the
+  noise bench at tt (a transient of 6 ms from all nodes at 0 V, phase 1 held) stopped with
+  "timestep too small".
+
+Method
 ------
-Each dc bench now checks its own solution: a state with VB more than 10 mV from VAM (five times the
-amplifier's frozen offset at 3 sigma) is not the sensor's operating point, and the bench prints an
-error in place of its figure, so the run gives no value. At tt, 105 C, 30 mismatch samples
+No dc bench takes a Newton solution. Each run holds phase 1 and then phase 2 in one transient of
+the analog core, started with ``uic`` from the node guesses of the dc fixture as initial
+conditions, and takes the state at the last time point of each hold. The phase drivers follow the
+PH node, which is switched with a 1 us edge, and the steps are capped at 10 us. Once the transient
+has settled, every capacitor current is zero, so its state solves the dc equations without the
+convergence test that Newton's iteration fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - speed
+     - hold of each phase
+     - largest movement of VOUT over the last fifth of a hold, in the runs below
+   * - fast
+     - 600 us
+     - 0.48 uV (slope)
+   * - low power
+     - 2 ms
+     - 0.15 uV (slope)
+
+terr, slope and psr take their figures from these states. The ac and noise analyses of loopstab,
+bufstab and noise need ngspice's own operating point, which a transient cannot hand over. After
+``tran uic`` ngspice's transient op starts again from the same initial conditions, so with Newton,
+gmin and source stepping off (``optran 0 0 0 1u HOLD 0``) it repeats phase 1 of the held-phase
+transient, and the small-signal analysis is made at that state.
+
+Checks
+------
+Every dc bench checks its state before it prints a figure. A run that fails a check prints an
+error line in place of its figures, so it gives no value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+     - reason
+   * - mean of VB - VAM over the two held phases
+     - within 20 uV
+     - the frozen offset cancels in the mean, so a larger mean is a state off the loop's equilibrium
+   * - VOUT over the last fifth of each hold
+     - moves by 5 uV or less
+     - a state that still moves has not settled, and the balance check cannot see it
+   * - VOUT of the ac or noise analysis's own operating point against phase 1 of the transient
+     - within 10 uV
+     - the small-signal analysis must be made at the checked state (loopstab, bufstab, noise)
+
+The 20 uV limit replaces the 10 mV balance of the earlier benches, which ringing states passed 5
+to 41 C off. The settling check catches what the balance does not. With a hold of 300 us in fast
+mode (``signoff sim signoff/martemp.toml terr --corner tt,ss_cold,ff_hot -j 2`` at commit 7f147d7,
+stopped after 248 of its 360 runs), every one of the 30 samples at ss_cold, 105 C moved by 8 to
+16 uV over the last 60 us, and one at tt, 105 C by 5.4 uV, while their balance lay within 5 uV.
+The hold in fast mode is therefore 600 us.
+
+terr still folds in the chopped residual: each sample adds the chop_offset limit of 60 uV through
+the core's gain from VB - VQ2 to VPTAT, in the direction that makes its error larger.
+
+Comparison with the settled transient
+-------------------------------------
+The bench dcsettle holds each phase for 2 ms in steps of at most 1 us and is run on a set of
+samples once, not in CI. The table sets its held-phase error beside that of terr (err_held,
+before the chopped residual is added), from the extracted ptat and chopamp. The reference is
+``signoff sim signoff/martemp.toml dcsettle --corner tt,ss_cold,ff_hot --samples 4 --at
+temp=-40,105 -j 1`` and the method is the terr run below, whose first four samples are the same
+draws (their frozen offsets agree to 0.01 uV).
+
+.. list-table:: held-phase error in C, method (terr) and settled reference (dcsettle)
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - sample
+     - method
+     - settled
+     - difference (mK)
+   * - tt
+     - -40 C
+     - 1
+     - -0.04801
+     - -0.04801
+     - 0.0031
+   * - tt
+     - -40 C
+     - 2
+     - -0.25992
+     - -0.25992
+     - -0.0006
+   * - tt
+     - -40 C
+     - 3
+     - -0.60085
+     - -0.60085
+     - -0.0054
+   * - tt
+     - -40 C
+     - 4
+     - 0.10642
+     - 0.10641
+     - 0.0045
+   * - tt
+     - 105 C
+     - 1
+     - 0.28620
+     - 0.28621
+     - -0.0048
+   * - tt
+     - 105 C
+     - 2
+     - -0.21165
+     - -0.21165
+     - 0.0009
+   * - tt
+     - 105 C
+     - 3
+     - -0.55999
+     - -0.55998
+     - -0.0081
+   * - tt
+     - 105 C
+     - 4
+     - 0.13660
+     - 0.13660
+     - -0.0005
+   * - ss_cold
+     - -40 C
+     - 1
+     - -0.61636
+     - -0.61636
+     - -0.0003
+   * - ss_cold
+     - -40 C
+     - 2
+     - -0.82019
+     - -0.82019
+     - 0.0001
+   * - ss_cold
+     - -40 C
+     - 3
+     - -1.16761
+     - -1.16761
+     - -0.0016
+   * - ss_cold
+     - -40 C
+     - 4
+     - -0.42893
+     - -0.42893
+     - -0.0026
+   * - ss_cold
+     - 105 C
+     - 1
+     - -0.17606
+     - -0.17606
+     - 0.0024
+   * - ss_cold
+     - 105 C
+     - 2
+     - -0.66628
+     - -0.66627
+     - -0.0044
+   * - ss_cold
+     - 105 C
+     - 3
+     - -1.02250
+     - -1.02250
+     - 0.0006
+   * - ss_cold
+     - 105 C
+     - 4
+     - -0.29082
+     - -0.29082
+     - 0.0025
+   * - ff_hot
+     - -40 C
+     - 1
+     - 0.72024
+     - 0.72024
+     - 0.0011
+   * - ff_hot
+     - -40 C
+     - 2
+     - 0.50303
+     - 0.50303
+     - -0.0004
+   * - ff_hot
+     - -40 C
+     - 3
+     - 0.16825
+     - 0.16825
+     - -0.0013
+   * - ff_hot
+     - -40 C
+     - 4
+     - 0.84124
+     - 0.84124
+     - 0.0005
+   * - ff_hot
+     - 105 C
+     - 1
+     - 0.97328
+     - 0.97327
+     - 0.0056
+   * - ff_hot
+     - 105 C
+     - 2
+     - 0.47340
+     - 0.47340
+     - 0.0026
+   * - ff_hot
+     - 105 C
+     - 3
+     - 0.12543
+     - 0.12542
+     - 0.0017
+   * - ff_hot
+     - 105 C
+     - 4
+     - 0.78714
+     - 0.78714
+     - -0.0022
+
+The largest difference is 0.008 mK, so the shorter hold and coarser steps of the dc benches cost
+nothing in accuracy. The reference took 100 s a run on average (45.7 to 243.8 s, on a shared machine).
+
+Cost
+----
+Every run takes one transient, so no run costs more for having no Newton solution. The whole terr
+bench (``signoff sim signoff/martemp.toml terr --corner tt,ss_cold,ff_hot -j 2 --out
+build/signoff/terr``, 360 runs, commit 34fd463) took 2,318 s of wall time on 2 cores, about 77
+core-minutes, on a machine shared with other simulations. A run took 12.7 s on average (6.6 to
+49.7 s, model load included). The earlier terr, Newton only, took 68 core-minutes in the
+clean-clone CI run of 6780389 and gave no value in 118 runs.
+
+The other dc benches were run with ``signoff sim signoff/martemp.toml BENCH --corner
+tt,ss_cold,ff_hot -j 1`` at commit 9d59a54 (loopstab, bufstab and noise with the comments of the
+next commit). Core-minutes are summed from the file times of each run's deck and log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - core-minutes
+     - core-minutes in the CI run of 6780389
+   * - terr
+     - 360
+     - 76.2
+     - 68.0
+   * - slope
+     - 6
+     - 4.4
+     - 4.7 for the five benches and the planted fault
+   * - psr
+     - 6
+     - 3.5
+     -
+   * - loopstab
+     - 6
+     - 11.2
+     -
+   * - bufstab
+     - 6
+     - 11.7
+     -
+   * - noise
+     - 3
+     - 6.5
+     -
+   * - dcsettle (not in CI)
+     - 24
+     - 40.0
+     -
+
+loopstab, bufstab and noise cost most a run (112 to 129 s on average), because their operating
+point is a transient in 1 us steps, run once for the check and again by the small-signal analysis.
+
+Figures
+-------
+From the runs named under Cost, with the extracted ptat and chopamp. Every one of the 360 terr
+runs printed its error, and every run of the other benches printed its figures.
+
+.. list-table:: temp_error, |mean| + 3 sigma of 30 samples in C (terr run named under Cost)
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 85 C
+     - 105 C
+   * - tt
+     - 2.24
+     - 3.39
+     - 3.72
+     - 3.55
+   * - ss_cold
+     - 2.55
+     - 3.91
+     - 4.10
+     - 3.22
+   * - ff_hot
+     - 2.85
+     - 2.78
+     - 3.06
+     - 4.17
+
+.. list-table:: other dc rows, every corner and speed of the rows
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figures
+     - worst
+   * - slope
+     - 4.975 to 5.025 mV/K
+     - 5.0096 to 5.0165 mV/K
+     - 5.0165 mV/K (ss_cold, low power)
+   * - supply_shift
+     - within 0.25 C
+     - 0.00005 to 0.0128 C
+     - 0.0128 C (ff_hot, fast)
+   * - loop_pm
+     - 45 deg or more
+     - 63.7 to 84.4 deg
+     - 63.7 deg (ff_hot, fast)
+   * - buffer_pm
+     - 45 deg or more
+     - 67.4 to 96.0 deg
+     - 67.4 deg (ff_hot, low power)
+   * - noise (stretch)
+     - 0.02 C rms
+     - 0.0191 to 0.0255 C rms
+     - 0.0255 C rms (ff_hot)
+
+Mean VB - VAM lay within 5.3 uV in every run (terr, ff_hot, 105 C), the largest VOUT movement
+over the last fifth of a hold was 0.48 uV, and the operating point of every small-signal analysis
+lay within 0.16 uV of phase 1 of its transient. supply_shift at ff_hot in fast mode is back at the
+0.013 C of its settled state. The noise estimate reads 0.0191 to 0.0255 C, against 0.0185 to
+0.0244 C from Newton's states in the CI run of 6780389.
+
+Earlier remedies
+----------------
+The benches first checked a 10 mV balance, then terr took only a Newton solution and the other dc
+benches a 1 ms fallback transient. They are kept for the figures that were measured with them.
+
+A state with VB more than 10 mV from VAM (five times the amplifier's frozen offset at 3 sigma) was
+taken as off the sensor's operating point, and the bench printed an error in place of its figure. At tt, 105 C, 30 mismatch samples
 (``signoff sim signoff/martemp.toml terr --corner tt --samples 30 --at temp=105``), every run
 whose operating point Newton found (direct, gmin or source stepping) had VB - VAM within 0.05 to
 1.44 mV, and each of the 10 runs that fell through to the 10 us transient had 27.7 to 32.0 mV.
@@ -85,7 +448,7 @@ whose operating point Newton found (direct, gmin or source stepping) had VB - VA
 The check alone is not enough, since the ringing passes through balance. In the clean-clone CI run
 of 75392ec, 49 terr runs that ended on the 10 us transient passed it, and 14 of them gave errors of
 5.0 to 7.9 C and -22 to -41 C; none of the 253 runs that Newton solved was beyond 5 C. terr
-therefore takes only a Newton solution (``optran 1 1 1 0 0 0`` switches the transient fallback
+therefore took only a Newton solution (``optran 1 1 1 0 0 0`` switches the transient fallback
 off), and a run without one gives no value. A fallback of 300 us in 1 us steps was tried on all
 360 runs by hand: 107 fell through to it, 8 of them (all at -40 C) stopped in it with "timestep too
 small", 4 at tt, 27 C ended at states 37 to 170 C off after 180 to 345 s each, and the bench took
@@ -93,7 +456,7 @@ small", 4 at tt, 27 C ended at states 37 to 170 C off after 180 to 345 s each, a
 rescued 1 of 3 rejected samples at 40 to 70 s a run.
 
 slope, psr, loopstab, bufstab and noise, six runs or fewer each, set ``optran 1 1 1 1u 1m 0``
-before their analyses, so that their fallback transient runs 1 ms in 1 us steps, past the ringing,
+before their analyses, so that their fallback transient ran 1 ms in 1 us steps, past the ringing,
 in both speeds. On 8 terr samples at ff_hot, 105 C, 300 us and 1 ms gave the same error to 1e-6 C,
 and at tt, 105 C the settled transient gives VOUT within 5 nV of the point that source stepping
 converged to. At ff_hot in fast mode the 10 us state had given 81.3 deg for loop_pm and 81.6 deg
@@ -102,9 +465,9 @@ for buffer_pm (CI run of 75392ec), where the settled state gives 76.6 and 84.2 d
 
 psr solved both phases at 3.0 V and then at 3.6 V in one sweep of both sources. At ss_cold in fast
 mode its first point then failed in every method, and the fallback transient stopped with "timestep
-too small", where the same point in a sweep of the phase alone converged directly (2 s). psr now
-solves each supply in its own sweep of the phase, after a reset with node guesses for that supply,
-and subtracts the two means.
+too small", where the same point in a sweep of the phase alone converged directly (2 s). psr then
+solved each supply in its own sweep of the phase, after a reset with node guesses for that supply,
+and subtracted the two means. The held-phase transients keep one reset for each supply.
 
 Two comparisons in ngspice's control language
 ---------------------------------------------
@@ -116,8 +479,8 @@ gives -1. The guard against positive feedback thus did nothing (every nominal lo
 at 1 Hz, so no figure moved). psr's balance check, written the same way, read only the 3.6 V
 solution. The three lines now use ``gt``; ``if`` conditions and ``>=`` were not affected.
 
-Figures after the remedy
-------------------------
+Figures of the 1 ms fallback
+----------------------------
 From ``signoff sim signoff/martemp.toml BENCH --corner C`` on 2026-12-26, extracted ptat and
 chopamp, nominal circuit:
 
