@@ -22,7 +22,7 @@ xadc VDD 0 VOUT TRACK adc_load
 .control
 * Each phase is held in turn in one transient started from the node guesses, and the state at the
 * end of each hold is taken. Newton's answers are not used: where the direct solution fails,
-* ngspice's own fallbacks left states up to 0.2 C from the settled transient with the loop still
+* ngspice's own fallbacks left a state 0.15 C from the settled transient with the loop still
 * balanced (design note "Operating points of the dc benches").
 set t = $temp
 alterparam tg = $t

@@ -376,7 +376,7 @@ Figures
 From the runs named under Cost, with the extracted ptat and chopamp. Every one of the 360 terr
 runs printed its error, and every run of the other benches printed its figures.
 
-.. list-table:: temp_error, |mean| + 3 sigma of 30 samples in C (terr run named under Cost)
+.. list-table:: temp_error in C, the absolute mean plus 3 sigma of 30 samples (terr run named under Cost)
    :header-rows: 1
 
    * - corner
@@ -497,7 +497,7 @@ chopamp, nominal circuit:
      - 66.4 C (ss_cold, fast), -44.1 C (ff_hot, fast)
      - -0.000075 to 0.0131 C at every corner and speed
 
-In the CI run of 75392ec, the 253 terr runs that Newton solved give |mean| + 3 sigma of 2.3 to
+In the CI run of 75392ec, the 253 terr runs that Newton solved give \|mean\| + 3 sigma of 2.3 to
 4.8 C at every corner and temperature, but at ff_hot only 5 of 30 samples at 85 C and 8 at 105 C
 are among them.
 
