@@ -26,7 +26,8 @@ First review
      - INP senses VB (the R1 side) and INN senses VA through the matching resistor. The pair
        transistor fed from INP drives the output node of the first stage in both phases.
      - loopstab prints ``dc_sign`` beside ``pm_deg``; the planted fault
-       ``tests/faults/swapped_amp_inputs.patch`` must fail ``loop_pm``; function
+       ``tests/faults/swapped_amp_inputs.patch`` must fail ``loop_pm`` (loopstab's state check
+       rejects its held phases, about 1 V off balance); sensor
    * - DR2
      - P1 and P2 windows that differ by 10 ns with an 8 mV frozen offset leave 80 uV of residual
        offset at 1 MHz.
@@ -66,13 +67,13 @@ First review
      - Power-down pulls PG, the second-stage input and the first-stage diode node to VDD and opens
        the sources of the second stage and of the first-stage load, so the capacitor starts near 0 V
        instead of 3 V and no current flows.
-     - wake at every corner, low power
+     - sensor at every corner, low power
    * - DR8
      - With VDD up and VDDD absent the level-shifter latches tip at random.
      - Degrades power-down
      - Each lvlshift has a VDD-domain detector with VDDD at its gate that forces OUT low while VDDD is
        absent.
-     - idd and hbtv print ``idd_novddd_ua`` in the VDD-first state
+     - hbtv prints ``idd_novddd_ua`` in the VDD-first state
    * - DR9
      - READY could rise while VDD is absent.
      - Degrades READY
@@ -90,7 +91,7 @@ First review
      - 0.5 C is 0.13 % of 1.89 V, so start-up and slew must leave the 40 us fast wake-up row room.
      - Degrades wake_fast margin
      - Fast loop crossover about 42 kHz, filter about 96 kHz.
-     - wake at every corner, fast
+     - sensor at every corner, fast
 
 Second review
 -------------
@@ -143,8 +144,8 @@ Review of the first circuit
        buffered clock, and power-down leaves every latch node in agreement with its latch, so the
        release of EN changes no node (design note "Design failures in clkgen and lvlshift").
      - Rows chop_window and chop_period: 36 runs of lvlshift and clkgen, each woken by EN with CLK
-       running, over CLK edges of 1, 5 and 10 ns and duty 40 and 60 % at every corner; function
-       prints the chopper period over its averaging window
+       running, over CLK edges of 1, 5 and 10 ns and duty 40 and 60 % at every corner; sensor
+       counts every P1 period of its final window and prints their mean
    * - FC2
      - A third of the clocked runs stopped with "timestep too small".
      - Blocks every transient row
@@ -157,9 +158,9 @@ Review of the first circuit
        ``make edge-runaway``).
      - Every configuration's whole run. startup runs with ngspice's own trtol 7, with which every
        startup run ends (its 20 us ramp had stopped at tt in both modes and at ff_hot in fast
-       mode). In the clean-clone run of 8c15df0, ripple and loopres still have stopped runs and
-       terr has runs without a Newton solution, listed in ``signoff/pending`` (design note
-       "Operating points of the dc benches", ``make hot-op``)
+       mode). The dc benches take their states from a held-phase transient (R2.3), and ripple
+       starts from its own held-phase transients; the runs that still stop are listed under
+       ``run-stops`` in ``signoff/pending``
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset
@@ -200,15 +201,13 @@ Review of the first circuit
        inside chopamp (the level of NO), which is drawn. In low power at ss_cold the undershoot
        fired the start-up kick again and the loop never settled; the start-up circuit now senses the
        core's current (design note "Start-up kick firing again in low power at ss_cold").
-     - wake at every corner; ``signoff/pending``
+     - sensor at every corner; ``signoff/pending``
    * - RV1
      - terr alone would take about 94 core-minutes.
      - Costs CI
-     - terr solves both phases in one load, the second continued from the first by a dc sweep of
-       the phase drivers, about 2 s a run at K1 = 81 where the direct solution converges. At 85 to
-       105 C and at some -40 C samples it does not, and a run takes 15 to 30 s of gmin and source
-       stepping; a run that ends on ngspice's 10 us transient fallback is rejected by the bench's
-       own balance check (design note "Operating points of the dc benches").
+     - terr holds each phase in one transient of the analog core (600 us a phase in fast mode)
+       and takes the state at the end of each hold, 12.7 s a run on average (76 core-minutes for
+       its 360 runs, design note "Operating points of the dc benches").
      - The README's core-minute table
    * - RV2
      - chopofs on chopamp alone cannot see a residual that returns through the core.
@@ -270,8 +269,14 @@ Review of release 0.2 in progress
      - One npn13G2 unit has no direct Newton solution over much of its range, so terr, ripple and
        the loop residual had runs without a state.
      - Blocks temp_error, ripple and loop_residual
-     - R23FIX
-     - R23COV
+     - No dc bench takes a Newton solution. Each holds phase 1 and then phase 2 in one transient
+       of the analog core, started with ``uic`` from the node guesses (600 us a phase in fast mode,
+       2 ms in low power), and takes the state at the end of each hold; the small-signal benches
+       repeat phase 1 as ngspice's transient op in 1 us steps. Ripple settles both held phases in
+       transients of its own and starts the chopped run at their mean (design notes "Operating
+       points of the dc benches" and "Clocked transients stopping in the simulator").
+     - terr (all 360 runs print), slope, psr, loopstab, bufstab, noise; dcsettle (2 ms a phase)
+       against terr on 24 runs; ripple and sensor at every corner
    * - R2.4
      - function, wake and idd ran the same EN-rise transient three times.
      - Costs CI
@@ -282,10 +287,12 @@ Review of release 0.2 in progress
      - wake_fast is 45.7 us at ss_cold, and startup read low power 150 us after the ramp, before
        the loop can have settled at ss_cold.
      - Blocks wake_fast and startup
-     - startup now reads four chopper periods that open at the wake-up limit of its speed (40 and
-       400 us) after the ramp. The preset of PG and the Miller capacitor (FC6) is not built in this
-       release, so wake_fast stays in ``signoff/pending``.
-     - startup and sensor at every corner
+     - Not built in this release. Read after the wake-up limit, one low-power startup run with
+       its two ramps took 63.5 minutes at tt (ratio 0.997), and three of them would set CI's
+       longest path past its limit, so startup still reads 150 us after the ramp
+       (``startup-read`` in ``signoff/pending``). The preset of PG and the Miller capacitor (FC6)
+       is not built either, so wake_fast stays in ``signoff/pending``.
+     - ``signoff/pending``; startup and sensor at every corner
    * - R2.6
      - chopamp's own configuration ran its amplifier behind the schematic lvlshift, clkgen and
        bias, so the row could only be judged as schematic.
@@ -313,8 +320,12 @@ Review of release 0.2 in progress
    * - R2.9
      - The 10 mV balance check passed ringing states 5 to 41 C off.
      - Blocks temp_error, risks false passes
-     - R29FIX
-     - R29COV
+     - Every dc bench and ripple check the mean of VB - VAM over the two held phases against
+       20 uV, and the dc benches also check that VOUT moves by less than 5 uV over the last fifth
+       of each hold; a run that fails prints an error line and no figure. The small-signal
+       benches check their own operating point against phase 1 of the transient within 10 uV.
+     - terr, slope, psr, loopstab, bufstab, noise and ripple at every corner; supply_shift
+       0.0128 C worst where the 1 ms fallback had given 0.105 C
    * - R2.10
      - A folded first stage with the output chopper at the cascode sources would leave the load
        mirror outside both choppers.

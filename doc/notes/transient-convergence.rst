@@ -376,3 +376,11 @@ runs the same CLK waveform at ss_cold in low power at reltol 1e-4 and trtol 7 an
 fixture's looser step control is the suspect; it was not shown. ``meas/sensor.py`` counts P1's
 periods over the final window and prints no figure when one differs from the chopper period by
 more than 1 %, so that run gives none.
+
+The ripple deck of the section above was then run at the transient fixture's options, to bring its
+cost near the CI budget (scratch copies, two samples each, 2026-12-26). At ss_cold both runs ended
+in both speeds, at about 1.5 minutes a run fast and 2 minutes in low power, but at ff_hot in low
+power both runs stopped 6.10 us into a transient, at a CLK edge in a Q1 unit, as in the CI run of
+6780389. With trtol 7 and reltol 1e-3 one of the two still stopped (8.12 us); with reltol 1e-4 and
+the fixture's trtol 40 both ended, in about 3.5 minutes a run, and gave 0.042 and 0.116 mV. The
+ripple deck keeps reltol 1e-4 with the fixture's trtol.

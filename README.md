@@ -193,9 +193,10 @@ and drive the logic pins as that bench does:
 EN and SPEED are drawn the same way, each through 1 kohm with 50 fF of wiring. A plain PULSE
 edge on CLK or EN still stops ngspice with "timestep too small" a few microseconds after EN, under
 every option set tried at a run time the benches can afford (design note "Clocked transients
-stopping in the simulator"), so this stands in `signoff/pending`. Save only the nodes that the
-deck measures: a fast-mode run of 80 us takes about 8 minutes on one core, most of it in the 729
-npn13G2 units of the core.
+stopping in the simulator"), so this stands in `signoff/pending`. At these options the chopper
+did not divide in low power at ss_cold with 10 ns CLK edges, and divided with 1 ns edges. Save
+only the nodes that the deck measures: a fast-mode run of 80 us takes about 9 minutes on one core,
+most of it in the 729 npn13G2 units of the core.
 
 ## Use
 
