@@ -9,7 +9,7 @@ if __package__ in (None, ""):
     sys.path[0] = str(Path(__file__).resolve().parents[1])
 
 from meas.settle import settle
-from meas.table import MeasureError, Parser, fail, positive, read_table, report
+from meas.table import MeasureError, Parser, fail, positive, read_lines, read_table, report
 
 WINDOW_KEYS = ("window_start", "enable", "chopper_period", "loop_tau", "err_c", "idd_ua",
                "residual_uv", "residual_first_uv", "residual_second_uv")
@@ -19,13 +19,7 @@ PERIOD_TOLERANCE = 0.01
 
 def read_window(path):
     """Name and value pairs that the deck measured over its final window."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path} is not a text file")
+    lines = read_lines(path, "text file")
 
     values = {}
     for number, line in enumerate(lines, start=1):

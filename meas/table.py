@@ -13,15 +13,19 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names, scale):
-    """Return the named columns of a wrdata table, checking that scale increases."""
+def read_lines(path, kind="text table"):
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror or error}")
     except UnicodeDecodeError:
-        raise MeasureError(f"{path} is not a text table")
+        raise MeasureError(f"{path} is not a {kind}")
+
+
+def read_table(path, names, scale):
+    """Return the named columns of a wrdata table, checking that scale increases."""
+    lines = read_lines(path)
 
     header = None
     rows = []
