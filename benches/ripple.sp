@@ -11,10 +11,6 @@ martemp output ripple: settled output into the sampling load, recorded for the r
 .param vdd=3.3 vddd=1.2 speed=1
 .include tran_fixture.spice
 
-* reltol 1e-4 in place of the fixture's 1e-3: at ff_hot in low power two of two runs stopped at a
-* CLK edge at the fixture's options, one of two with trtol 7, and none with reltol 1e-4
-.options reltol=1e-4
-
 .include tran_nodeset.spice
 
 * forced first points

@@ -383,4 +383,7 @@ in both speeds, at about 1.5 minutes a run fast and 2 minutes in low power, but 
 power both runs stopped 6.10 us into a transient, at a CLK edge in a Q1 unit, as in the CI run of
 6780389. With trtol 7 and reltol 1e-3 one of the two still stopped (8.12 us); with reltol 1e-4 and
 the fixture's trtol 40 both ended, in about 3.5 minutes a run, and gave 0.042 and 0.116 mV. The
-ripple deck keeps reltol 1e-4 with the fixture's trtol.
+whole bench at reltol 1e-4 and trtol 40 was then started at tt: the runs took 4.3 to 5.2 minutes
+each on the loaded machine, about 300 core-minutes for the 60, and fast sample 9 stopped 0.117 us
+into its second held phase, at the CLK edge, in the EN level shifter. Since runs stop at either
+setting, the ripple deck keeps the fixture's options, at about a third of the cost.
