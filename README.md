@@ -42,77 +42,101 @@ smallest error over the three corners and four temperatures.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-26 on commit 6780389, in which ptat
+Every figure below is from the clean-clone CI run of 2026-12-26 on commit 128ef52, in which ptat
 and chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
 schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
-ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, and `signoff/martemp.toml`
-and `signoff/chopamp.toml` gave SIGNOFF OPEN and SIGNOFF OPEN, with every failing row on the
-pending list. The commit after it changes comments, a text note in a schematic, the wording of
-`signoff/pending` and docs only.
+ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, `signoff/chopamp.toml`
+SIGNOFF OPEN, and `signoff/martemp.toml` SIGNOFF FAIL, only because its planted fault was not
+caught: loopstab's new state check rejects the faulty loop, so loop_pm gave no figure instead of a
+failing one. The next commit lists that fault in `signoff/pending` and changes docs only; it was
+not run through CI again.
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
-| slope, worst | 4.975-5.025 mV/K | 5.0165 mV/K (ss_cold, low power); 5.0099 to 5.0165 mV/K | met |
-| temp_error, worst | within 5.0 C | 118 of 360 runs have no Newton solution and give no value (at ff_hot 24 of 30 at 85 C, 20 at 105 C); the 242 that have one give 2.35 to 4.57 C, \|mean\| + 3 sigma at each corner and temperature | pending |
+| slope, worst | 4.975-5.025 mV/K | 5.0165 mV/K (ss_cold, low power); 5.0096 to 5.0165 mV/K | met |
+| temp_error, worst | within 5.0 C | 4.17 C (ff_hot, 105 C); 2.24 to 4.17 C, \|mean\| + 3 sigma at each corner and temperature, all 360 runs from the held-phase transient | met |
 | chop_offset | within 60 uV | 86.6 uV (tt, low power) to 197.7 uV (ff_hot, fast), every run ends | pending |
 | frozen_offset (reported) | DR4: 4 mV | 2.205 mV at tt, fast, \|mean\| + 3 sigma | reported |
-| ripple | 2.5 mV | 16 of 60 runs stop; the 41 runs that started from a Newton operating point give 0.003 to 0.128 mV; three runs started from ngspice's 10 us transient fallback and print 0.92 to 3.62 mV of the loop's swing, not ripple | pending |
-| loop_residual (the project's own) | within 60 uV | -44.9 uV (ff_hot, fast) to 6.3 uV; both ss_cold runs stop at their operating point | pending |
-| wake_fast | 40 us | 45.68 us (ss_cold), 40.11 us (tt), 29.34 us (ff_hot) | pending |
-| wake_lp | 400 us | 286.6 us (ss_cold), 198.6 us (tt), 160.1 us (ff_hot) | met |
-| idd_fast / idd_lp | 130 uA / 30 uA | 75.5 uA / 23.3 uA (tt); chopper period 1000 and 8000 ns | met |
-| supply_shift, worst | within 0.25 C | 0.105 C (ff_hot, fast, its 3.6 V point from ngspice's 1 ms fallback transient, VB - VAM 1.5 mV); 0.00006 to 0.012 C elsewhere | met |
-| loop_pm, worst | 45 deg | 63.7 deg (ff_hot, fast); 63.7 to 82.7 deg | met |
-| buffer_pm, worst | 45 deg | 67.4 deg (ff_hot, low power); 67.4 to 96.0 deg | met |
+| ripple | 2.5 mV | 9 of 60 runs stop at CLK edges (6 of them in low power); the 51 that end give 0.0034 to 0.068 mV, each from two held phases checked to 20 uV | pending |
+| loop_residual (the project's own) | within 60 uV | -58.94 uV (ff_hot, fast) to 17.83 uV (ss_cold, fast); no figure at ss_cold in low power, where the chopper does not divide | pending |
+| wake_fast | 40 us | 47.77 us (ss_cold), 40.91 us (tt), 29.42 us (ff_hot) | pending |
+| wake_lp | 400 us | 198.56 us (tt), 160.28 us (ff_hot); no figure at ss_cold | pending |
+| idd_fast / idd_lp | 130 uA / 30 uA | 75.83 uA / 23.21 uA (tt); chopper period 1000 and 8000 ns counted from P1 | met |
+| supply_shift, worst | within 0.25 C | 0.0128 C (ff_hot, fast) | met |
+| loop_pm, worst | 45 deg | 63.7 deg (ff_hot, fast) | met |
+| buffer_pm, worst | 45 deg | 67.4 deg (ff_hot, low power) | met |
 | hbt_junction, worst | 1.5 V | 0.734 V (ss_cold); 0.494 to 0.734 V | met |
-| function_tt / function_corners | within 5.0 C | -1.21 and -0.90 C (tt) / -1.41 C (ss_cold, fast) to 1.13 C (ff_hot, low power) | met |
-| startup | 0.95-1.05 | every run ends; 0.591 and 0.539 (ss_cold, low power) and 0.944 (tt, low power, 20 us ramp) outside, the other 9 within 0.952 to 1.004; chopper period 1000 and 8000 ns | pending |
-| noise (stretch, estimate) | 0.02 C rms | 0.0185 to 0.0244 C rms (low power) | reported |
+| function_tt | within 5.0 C | -1.053 C (fast) and -0.915 C (low power) | met |
+| function_corners | within 5.0 C | -1.053 to 1.110 C; no figure at ss_cold in low power | pending |
+| startup | 0.95-1.05 | every run ends; 0.591 and 0.539 (ss_cold, low power) and 0.944 (tt, low power, 20 us ramp) outside, the other 9 within 0.952 to 1.004; it still reads 150 us after the ramp in low power | pending |
+| noise (stretch, estimate) | 0.02 C rms | 0.0191 to 0.0255 C rms (low power) | reported |
 | chop_window (the project's own), worst | within 2 ns | 0.405 to 0.46 ns over 36 CLK cases | met |
 | chop_period (the project's own), worst | within 1 ns | -0.014 to 0.010 ns | met |
-| hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold) | met |
-| chop_offset on the drawn chopamp (`signoff/chopamp.toml`) | within 60 uV | 197.7 uV (ff_hot, fast), the same 120 runs as martemp's chopofs | pending |
+| hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold); 0.543 to 0.758 V | met |
+| chop_offset on the drawn chopamp alone (`signoff/chopamp.toml`) | within 60 uV | 313.8 uV (ff_hot, fast), 88.7 to 116.3 uV in low power; every run ends | pending |
 
-Against the run of 8c15df0, the start-up circuit senses the core's current instead of VPTAT: with
-the VPTAT sense the low-power loop at ss_cold fired the start-up kick again every three chopper
-periods and never settled (design note "Start-up kick firing again in low power at ss_cold"). The
-wake records now reach past the 400 us limit, so wake_lp has a figure at ss_cold, and the function
-bench reads after the wake-up limits at trtol 1 (design note "Crossing runs"). The startup ratios
-at ss_cold in low power fell from 1.07 to 0.54-0.59, since the loop now settles there in 287 us and
-the bench reads 150 us after the ramp. supply_shift at ff_hot in fast mode rose from 0.013 to
-0.105 C because its 3.6 V point now fell through to ngspice's 1 ms fallback transient.
+The sensor bench wakes the whole sensor by EN with CLK running, at 1 ns edges and 60 % duty in
+fast mode and 10 ns edges and 40 % duty in low power, and reads every figure of a corner and speed
+from that one record. At ss_cold in low power its chopper does not divide at the transient
+fixture's options, so its period check prints no figure for that run (design note "Clocked
+transients stopping in the simulator"). The dc benches now take their states from a held-phase
+transient checked to 20 uV of VB - VAM (design note "Operating points of the dc benches"), which
+gives temp_error a figure on every run and brought supply_shift back from 0.105 to 0.0128 C.
+chopamp's own configuration now holds the amplifier alone; on the same mismatch draws it and
+martemp's chopofs agree (design note "Drawn loop amplifier").
 
 ## CI cost
 
-Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 6780389, 8 cores), summed
-from the file times of each run's deck and log:
+The cost table below was made before the options, record lengths and the dc method were chosen:
+runs at the lock's counts times the minutes of one timed run at K1 = 81 on the extraction
+(`signoff sim` at tt on a machine shared with other runs, 2026-12-26, or the last CI run where a
+bench did not change).
+
+| bench | runs | minutes a run | core-minutes | timed by |
+|---|---|---|---|---|
+| sensor | 6 | 9.5 fast, 7 to 10 low power | 52 | `signoff sim` of sensor, three corners |
+| sensor at reltol 1e-4 and trtol 7 | 6 | over 39 fast, 34 low power | over 220 | same, tt |
+| startup | 6 | 17 | 104 | CI run of 6780389 |
+| startup read after the wake-up limit | 6 | 63.5 low power | over 200 | `signoff sim` of startup, tt, low power |
+| ripple | 60 | 1.5 to 2 | 100 | scratch runs at ss_cold and ff_hot |
+| ripple at reltol 1e-4 | 60 | 4.3 to 5.2 | 300 | `signoff sim` of ripple, tt |
+| chopofs (martemp) | 120 | 0.9 | 105 | CI run of 6780389 |
+| chopofs from the mean chopped state | 120 | 1.4 | 165 | `signoff sim` of chopofs, 52 runs |
+| terr | 360 | 0.21 | 76 | `signoff sim` of terr, three corners |
+| slope, psr, loopstab, bufstab, noise | 27 | 0.6 to 2.2 | 37 | `signoff sim` of each, three corners |
+| chopofs (chopamp alone) | 120 | 0.15 | 18 | `signoff sim` of chopofs, three corners |
+| clkgen, hbtv, junction, planted faults | 48 | | 45 | CI run of 6780389 |
+
+The chosen set sums to about 540 core-minutes against 240, so `ci-budget` stays in
+`signoff/pending`. Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 128ef52,
+8 cores), summed from the file times of each run's folder:
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| martemp | chopofs | 120 | 105.2 |
-| martemp | startup | 6 | 103.5 |
-| martemp | function | 6 | 89.7 |
-| martemp | terr | 360 | 68.0 |
-| martemp | ripple | 60 | 56.5 |
-| martemp | wake | 6 | 23.7 |
-| martemp | clkgen | 36 | 17.4 |
-| martemp | hbtv | 3 | 14.3 |
-| martemp | loopres | 6 | 12.5 |
-| martemp | idd | 2 | 6.9 |
-| martemp | psr, slope, loopstab, bufstab, noise, planted fault | 33 | 4.7 |
-| ptat | junction | 3 | 1.9 |
-| chopamp | chopofs | 120 | 92.7 |
-| all | | 761 | 596.9 |
+| martemp | startup | 6 | 164.6 |
+| martemp | chopofs | 120 | 127.8 |
+| martemp | ripple | 60 | 94.6 |
+| martemp | terr | 360 | 85.5 |
+| martemp | sensor | 6 | 44.5 |
+| martemp | hbtv | 3 | 21.9 |
+| martemp | clkgen | 36 | 21.9 |
+| chopamp | chopofs | 120 | 17.8 |
+| martemp | loopstab | 6 | 8.5 |
+| martemp | bufstab | 6 | 7.6 |
+| martemp | noise | 3 | 4.7 |
+| martemp | planted fault (loopstab) | 6 | 4.4 |
+| martemp | slope | 6 | 3.9 |
+| ptat | junction | 3 | 3.6 |
+| martemp | psr | 6 | 2.4 |
+| all | | 747 | 613.5 |
 
-That is two and a half times the 240 core-minutes that CI may take, so it stands in
-`signoff/pending`. Against the run of 8c15df0 (565 core-minutes), function costs 72 core-minutes
-more at trtol 1 with its 470 us low-power record, which the crossing runs and the new wake-up
-times asked for. The run took 4,994 s of wall time on 8 cores, 4,203 s of it for martemp; on a
-2-core machine it would not finish in CI's 120 minutes. The lock fixes the number of runs: the
-whole-sensor transients alone (startup, function, ripple, wake, hbtv, loopres, idd) took
-307 core-minutes, and chopofs, which holds no npn13G2, 198 in its two configurations. One fast
-wake run with the 729-unit array took 4.25 minutes against 1.8 minutes with 9 units on the same
-loaded machine, so the array the specification asks for is about half of each whole-sensor run.
+The run took 5,519 s of wall time on 8 cores, 5,231 s of it for martemp, whose 88-minute spec
+check ended on the six startup runs (165 core-minutes, the fast ones over 30 minutes each on the
+loaded machine). On a 2-core machine it would not finish in CI's 120 minutes. Against the run of
+6780389 (597 core-minutes), the sensor bench costs 45 core-minutes where function, wake, idd and
+loopres cost 133, chopamp's own chopofs 18 against 93, and terr, the dc benches and ripple, which
+now reach a checked state on every run or stop at a CLK edge, cost 117 against 73 and 95 against
+57.
 
 ## Drawn core
 
