@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ptat chopamp startup bias rcfilt buffer clkgen lvlshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists run test clean crossings
+.PHONY: all netlists run test clean crossings check-loop
 
 all: netlists
 
@@ -21,6 +21,11 @@ run: netlists layout extract
 
 test:
 	python3 -m pytest -q tests
+
+# the loop held in each chopper phase at tt in fast mode must come to its equilibrium, VB = VAM;
+# loopstab prints an error and exits 1 for a loop that latches instead (positive feedback at dc)
+check-loop: netlists layout extract
+	signoff sim signoff/martemp.toml loopstab --corner tt --at speed=1 -j 1 --out build/check-loop
 
 clean:
 	rm -rf build

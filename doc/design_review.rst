@@ -26,9 +26,9 @@ First review
      - INP senses VB (the R1 side) and INN senses VA through the matching resistor. The pair
        transistor fed from INP drives the output node of the first stage in both phases.
      - loopstab prints ``dc_sign`` beside ``pm_deg``; the planted fault
-       ``tests/faults/swapped_amp_inputs.patch`` must fail ``loop_pm``; loopstab's state check now
-       rejects its held phases (about 1 V off balance), so the row gives no figure and the fault
-       stands in ``signoff/pending``; sensor
+       ``tests/faults/swapped_amp_inputs.patch`` is caught by ``make check-loop``, loopstab at tt in
+       fast mode, whose state check finds the latched loop about 1 V off balance (mean VB - VAM
+       999264 uV) and gives no phase margin; sensor
    * - DR2
      - P1 and P2 windows that differ by 10 ns with an 8 mV frozen offset leave 80 uV of residual
        offset at 1 MHz.
