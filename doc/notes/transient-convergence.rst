@@ -387,3 +387,129 @@ whole bench at reltol 1e-4 and trtol 40 was then started at tt: the runs took 4.
 each on the loaded machine, about 300 core-minutes for the 60, and fast sample 9 stopped 0.117 us
 into its second held phase, at the CLK edge, in the EN level shifter. Since runs stop at either
 setting, the ripple deck keeps the fixture's options, at about a third of the cost.
+
+The transient fixture's options on startup, clkgen and chopofs
+---------------------------------------------------------------
+Each of the three benches was run with its own options replaced by the transient fixture's
+(reltol 1e-3, trtol 40, itl4 100, klu on top of the configuration's gear) in a copy of the deck,
+with ``signoff sim signoff/martemp.toml BENCH --corner C`` on the circuit of e648a48 (schematic of
+the undrawn cells, extracted ptat and chopamp, 2026-12-27). Minutes are wall time of one ngspice
+thread on the shared machine. None of the three keeps every run going at those options, so every
+deck keeps its own.
+
+startup
+~~~~~~~
+Ratio of the 1 us and 20 us ramps, read 30 us (fast) or 150 us (low power) after the ramp as the
+deck does, and read over four chopper periods from 40 us (fast) or 400 us (low power) after the
+ramp, past the wake-up limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, speed
+     - present read
+     - minutes
+     - read after the limit
+     - minutes
+   * - tt, fast
+     - 1.0018, 0.9838
+     - 6.1
+     - 0.9968, 0.9957
+     - 8.8
+   * - tt, low power
+     - 0.9809, 0.9399
+     - 3.6
+     - 0.9970, 0.9970
+     - 9.2
+   * - ss_cold, fast
+     - 0.9827, 0.9455
+     - 6.7
+     - 0.9967, 0.9928
+     - 8.7
+   * - ss_cold, low power
+     - 0.5484, 0.5173
+     - 3.6
+     - 0.9983, 0.9983
+     - 9.3
+   * - ff_hot, fast
+     - 1.0032, 0.9997
+     - 6.0
+     - 1.0022, 1.0020
+     - 8.2
+   * - ff_hot, low power
+     - 1.0010, stopped
+     - 1.6
+     - not run
+     -
+
+At ff_hot in low power the 20 us ramp stopped 2.874 us into the ramp with "timestep too small" in
+an npn13G2 unit of ptat (``x294``). Both versions of the deck take the same steps up to that
+point. Read as the deck does, the ratios move from the CI run's (0.591 and 0.539 at ss_cold and
+0.944 at tt after the 20 us ramp, in low power) to 0.548, 0.517 and 0.940, and ss_cold in fast mode
+after the 20 us ramp falls to 0.946, below the 0.95 limit. These reads are taken while the output
+still moves. Read after the limit, the ratio lies within 0.993 to 1.002 in every run that ended,
+and a run of that version takes about 9 minutes.
+
+The stop was tried with two other sets on the version read after the limit:
+
+* trtol 7 with reltol 1e-3: the 20 us ramp alone at ff_hot in low power passed the stop (a copy of
+  the run's deck, 40 us). In the whole deck the run at ss_cold in low power then stopped 0.653 us
+  into the 1 us ramp, in the ptat unit ``x213``, and the run at ff_hot in low power had not ended
+  after 15.5 minutes (1.0030 after its first ramp).
+* reltol 1e-4 with trtol 40: the run at ff_hot in low power had not ended after 14.5 minutes
+  (1.0030 after its first ramp).
+
+Each set costs more than half again the fixture's 9 minutes a run and still leaves a stop open,
+so startup keeps reltol 1e-4 and trtol 7 and its reads at 30 and 150 us.
+
+clkgen
+~~~~~~
+At the fixture's options 6 of the 36 runs stopped with "timestep too small" at CLK edges (all four
+10 ns cases at tt, ss_cold with 40 % duty and 10 ns edges in fast mode, ff_hot with 60 % duty and
+1 ns edges in fast mode), 3 lost edges (ss_cold, 10 ns), 26 printed no figure because the deck's
+edge count found P1 falling before it rose, and one gave a window of -1.81 ns (ss_cold, 60 %, 5 ns,
+low power). The count starts 1 ns before the first P1 rise, and ``meas`` skips a crossing whose
+step began before ``td``. With steps of up to 5 ns the rise itself was skipped. In a copy that
+starts the count in the middle of the dead time before that rise and draws CLK as four
+quarter-swing pulses, as the fixture does, the 8 runs at tt with 1 and 5 ns edges gave windows of
+-1.49 to +1.63 ns (0.41 to 0.42 ns at reltol 1e-4) and dead times of 13.3 to 14.7 ns (15.2 to
+15.7 ns), and both 10 ns cases with 40 % duty still stopped. At the fixture's options the time step
+is too coarse for a window of a few hundred picoseconds.
+
+chopofs
+~~~~~~~
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - runs
+     - stopped
+     - \|mean\| + 3 sigma of the runs that ended (uV)
+     - minutes a run
+   * - reltol 1e-4, trtol 15 (the deck's)
+     - tt fast, samples 1 to 5
+     - none
+     - 121.9 (39.2, 85.0, 58.1, 29.4 and 66.8)
+     - 1.15 to 1.4
+   * - reltol 1e-3, trtol 40 (the fixture's)
+     - tt, 20 samples in each speed
+     - 3 of 20 fast (samples 12, 18, 19), 2 of 20 in low power (12, 18)
+     - 173.5 fast (mean 18.5, sigma 51.7), 76.6 low power
+     - 0.37 fast, 0.17 low power
+   * - reltol 1e-3, trtol 40
+     - ss_cold and ff_hot, samples 1 to 5 in each speed
+     - ss_cold: 2 of 5 fast (1, 5), 1 of 5 in low power (5); ff_hot: none
+     - 130.3 fast and 108.2 low power at ss_cold, 114.6 and 85.4 at ff_hot
+     - 0.2 to 0.4
+   * - reltol 1e-3, trtol 15
+     - tt, 20 samples in each speed; ss_cold fast, samples 1 to 5
+     - none at tt; 4 of 5 at ss_cold (2 to 5)
+     - 167.8 fast, 80.0 low power at tt
+     - 0.54 fast, 0.25 low power
+
+Every stop was "timestep too small", 0.5 to 1.3 ns after the end of a CLK edge or 16 to 18 ns
+after a rising edge (where the phases switch), reported at EN, CLK or the EN level shifter. On the
+same sample the offset moved by 2 to 13 uV between the deck's options and the fixture's (tt fast,
+samples 1 to 5) and by up to 38 uV between the two loose sets (tt fast, sample 7), against a sample
+spread of 52 uV. The figures themselves stay within that spread of the CI run's (177.6 uV at tt
+fast), so the stops, not the figures, rule the fixture's options out for chopofs.
