@@ -506,6 +506,11 @@ chopofs
      - none at tt; 4 of 5 at ss_cold (2 to 5)
      - 167.8 fast, 80.0 low power at tt
      - 0.54 fast, 0.25 low power
+   * - reltol 1e-4, trtol 40
+     - 105 of the bench's 120 runs (all but tt low power 12 to 20 and ff_hot low power 15 to 20)
+     - 1 (ff_hot low power, sample 3, 32.0 us, EN level shifter)
+     - 178.1, 165.3 and 198.4 fast at tt, ss_cold and ff_hot; 95.7 low power at ss_cold
+     - 0.9 to 1.2 fast, 0.4 to 0.55 low power
 
 Every stop was "timestep too small", 0.5 to 1.3 ns after the end of a CLK edge or 16 to 18 ns
 after a rising edge (where the phases switch), reported at EN, CLK or the EN level shifter. On the
@@ -513,3 +518,9 @@ same sample the offset moved by 2 to 13 uV between the deck's options and the fi
 samples 1 to 5) and by up to 38 uV between the two loose sets (tt fast, sample 7), against a sample
 spread of 52 uV. The figures themselves stay within that spread of the CI run's (177.6 uV at tt
 fast), so the stops, not the figures, rule the fixture's options out for chopofs.
+
+With reltol 1e-4 and the fixture's trtol 40 the figures are those of the deck's trtol 15: tt fast
+samples 1 to 5 moved by at most 0.9 uV, and the fast figures at the three corners lie within
+0.7 uV of the CI run's (177.6, 165.3 and 197.7 uV). A fast run took 1.05 minutes against 1.23 at
+trtol 15 (tt, on the same machine), but one low-power run at ff_hot stopped, so chopofs keeps
+trtol 15.
