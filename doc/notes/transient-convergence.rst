@@ -387,3 +387,128 @@ whole bench at reltol 1e-4 and trtol 40 was then started at tt: the runs took 4.
 each on the loaded machine, about 300 core-minutes for the 60, and fast sample 9 stopped 0.117 us
 into its second held phase, at the CLK edge, in the EN level shifter. Since runs stop at either
 setting, the ripple deck keeps the fixture's options, at about a third of the cost.
+
+Plain clock edges and a divider of long devices
+-----------------------------------------------
+With a plain 10 ns PULSE on CLK at the fixture's options, ngspice crosses a CLK edge in steps of
+about a third of the edge: after the breakpoint at the start of the edge it took 1, 2 and then
+3.5 ns, and within the last step CLK passed the shifter's threshold and CLKH and P1 both switched
+rail to rail. The PSP models have no limiting of the Newton update, so in such a step a node moves
+by roughly the step times its own slew rate in the first iterations. The probe library showed
+iterates past 20 V at every CLK edge, even with 1 ns edges. Most of these recover. Some reach nan
+and the run stops, and others converge with a latch of the divider in the wrong state, so P1 skips
+or adds a period. With reltol 1e-4 and trtol 1 the same decks divide correctly, so the skips are
+not a fault of the circuit.
+
+Slower logic in clkgen avoids this. With the logic gates of clkgen (the input NAND, the clock
+buffers, the flip-flop with its non-overlap NORs and keepers, the phase buffers, and the gates after
+the delay cell, M1 to M52 and M59 to M68) at ten times their channel length and the same width,
+every run below ended with a plain 10 ns or 1 ns CLK and no pin load on CLK, and P1 divided in each.
+That cell was not kept, because it fails chop_window: the P1 minus P2 window grew from 0.44 to
+3.54 ns at ss_cold and to 3.22 ns at tt (limit 2 ns), the dead time at tt fell to 9.7 ns, and
+clkgen drew 15.8 uA at tt in fast mode against 6.9 uA (``signoff sim signoff/martemp.toml clkgen``,
+12 runs at ss_cold and one at tt). The growth of the window was not traced. It is most likely the
+extra buffer stage on the P2 side, now slow. Slowing only the flip-flop (M9 to M46 at five times L)
+still left 4 of 12 small-deck runs stopping at tt.
+
+The cause was found on a small deck: the CLK and EN shifters with clkgen and the chopper's gate
+loads, the plain PULSE on CLK, EN rising at 5 us, 60 us at the fixture's options, in 12 copies with
+the clock shifted by 0.37 ns. Every stop of the present cells came after EN, and the first runaway
+was always at the stack node of clkgen's input NAND.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change (small deck, 10 ns edges, fast mode)
+     - corner
+     - stopped
+     - P1 periods wrong
+   * - none
+     - tt
+     - 12 of 12, at 5.1 to 13.6 us
+     - in most
+   * - lvlshift input inverters as hv devices; at L = 0.5 um
+     - tt
+     - 9 and 12 of 12
+     - not counted
+   * - RC at the clkgen input (31 kohm, 100 fF); 6 kohm with 0.5 pF; input NAND stack swapped
+     - tt
+     - 4, 12 and 12 of 12
+     - in every run that ended
+   * - RC of 3 or 6 ns in the toggle feedback
+     - tt
+     - 12 of 12
+     - yes
+   * - lvlshift output inverters at L = 2 um
+     - tt
+     - none
+     - the divider stopped after one toggle
+   * - clkgen input as a plain inverter, without the ENH gate (diagnostic)
+     - tt
+     - 1 of 12
+     - 24 in 11 runs
+   * - 200 fF on every clkgen node; on every lvlshift node (diagnostic)
+     - tt
+     - none; 12 of 12
+     - none in the first
+   * - logic gates of clkgen at 2.5 times L
+     - tt, ss_cold, ff_hot
+     - 0, 6 and 1 of 12
+     - at ss_cold in every run
+   * - 5 times L
+     - tt at 3.6 V, ss_cold, ff_hot
+     - 8, 4 and 0 of 12
+     - none
+   * - 10 times L
+     - tt at 3.6 V, ss_cold; ss_cold in low power (3 copies)
+     - none
+     - none
+
+The whole sensor at tt and 3.6 V in fast mode with 10 ns edges, 20 us long, stopped at 7.60 us
+with the present cells, at 15.61 us with hv input inverters, at 12.80 us with L = 0.5 um input
+inverters and at 17.11 us with the RC at the clkgen input. With clkgen's logic at five times L
+(80 us at tt) it ended at 3.3 V and stopped at 19.60 us at 3.6 V, and its low-power run at ss_cold
+skipped a chopper period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - whole sensor, clkgen logic at 10 times L, plain CLK
+     - wake (us)
+     - error (C)
+     - current (uA)
+     - residual (uV)
+   * - tt, fast, 1 ns, 60 %
+     - 40.20
+     - -0.911
+     - 87.02
+     - 2.75
+   * - ss_cold, fast, 1 ns, 60 %
+     - 48.02
+     - -0.340
+     - 71.73
+     - 16.15
+   * - ff_hot, fast, 1 ns, 60 %
+     - 33.95
+     - 0.954
+     - 103.44
+     - -30.02
+   * - tt, fast, 10 ns, 40 %
+     - 39.72
+     - -0.928
+     - 86.62
+     - -0.46
+   * - ss_cold, fast, 10 ns, 40 %
+     - 47.95
+     - -0.355
+     - 71.80
+     - 12.82
+   * - ss_cold, low power, 10 ns, 40 %
+     - 283.28
+     - -0.382
+     - 20.69
+     - 15.03
+
+These are ``signoff sim`` runs of the sensor bench and of a copy with the two CLK waveforms swapped
+between the speeds (schematic of every cell but the drawn ptat and chopamp, 5 to 10 minutes each).
+The low-power runs at tt and ff_hot and the low-power runs with 1 ns edges were not run.
