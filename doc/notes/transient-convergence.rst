@@ -649,3 +649,48 @@ skipped a chopper period.
 These are ``signoff sim`` runs of the sensor bench and of a copy with the two CLK waveforms swapped
 between the speeds (schematic of every cell but the drawn ptat and chopamp, 5 to 10 minutes each).
 The low-power runs at tt and ff_hot and the low-power runs with 1 ns edges were not run.
+
+Ripple runs that stop after a CLK edge
+--------------------------------------
+Two of the ripple runs that stopped in the clean-clone CI run of 128ef52 were run again with the
+probe library (``make edge-runaway`` builds it) on the decks that ``signoff sim`` writes, at the
+fixture's options. At tt in fast mode, sample 7 stopped 17 ns after a rising CLK edge, where P2
+rises after the delay cell. The first iterate out of range was at ``second_stack``, the node
+between the two PMOS of the NOR that drives ``second``, at 242 V. At ff_hot in low power, sample 1
+stopped 0.57 ns after the end of a falling CLK edge, and the first node out of range was
+``master_nor_stack``, the same node of the flip-flop's master NOR, at 23 V. Both nodes float
+whenever both series PMOS are off, so in the Newton iteration they have only their junctions and
+the 1 fF of ``cshunt`` to hold them.
+
+Each change below was made in a copy of the stopped decks (tt fast samples 7 and 10, ff_hot
+low-power samples 1 and 2), with the sensor's low-power run at ss_cold as a check on the rest of
+the bench set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - ripple runs ended
+     - other effect
+   * - chopped transient with steps capped at 2 ns
+     - tt fast 7 and 10; ff_hot low power 1 stopped at the same time, 6.10257 us
+     - 2.4 times the time of a fast run
+   * - steps capped at 5 ns
+     - tt fast 7; tt fast 10 stopped at 6.35 us and ff_hot low power 1 at 22.1 us
+     -
+   * - trtol 7 for the chopped transient
+     - tt fast 7; ff_hot low power 1 stopped at 8.116 us, 16 ns after a rising edge
+     -
+   * - ``cshunt`` 10 fF in the configuration's options line
+     - all four
+     - the low-power ff_hot runs took 187 s against about 90 s; the sensor's low-power run at
+       ss_cold then stopped at 164 us. A second ``.options cshunt`` line later in the deck left
+       the figures unchanged to the last digit, so ngspice takes ``cshunt`` from the first line
+   * - 20 fF from each of the seven stack nodes of clkgen to VSS (diagnostic copy)
+     - tt fast 7, ff_hot low power 1
+     - the sensor's low-power run at ss_cold stopped at 313.7 us, and a plain 10 ns CLK at tt
+       stopped at 12.3 us, where the first runaway was ``clock_gated_bar``, the input NAND's output
+
+Each of these moves a stop rather than removing it, which agrees with the section above: the step
+across a switching gate of clkgen is too long for an unlimited Newton update, and the remedy has to
+act on the whole of clkgen's switching.

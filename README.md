@@ -48,8 +48,8 @@ schematic with estimated wire loads, unless the row says otherwise. "Worst" is t
 ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, `signoff/chopamp.toml`
 SIGNOFF OPEN, and `signoff/martemp.toml` SIGNOFF FAIL, only because its planted fault was not
 caught: loopstab's new state check rejects the faulty loop, so loop_pm gave no figure instead of a
-failing one. The next commit lists that fault in `signoff/pending` and changes docs only; it was
-not run through CI again.
+failing one. That fault is now aimed at its own check, `make check-loop`, which runs loopstab at tt
+in fast mode and fails when the held loop is off its equilibrium (design review DR1).
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
