@@ -256,7 +256,10 @@ Review of release 0.2 in progress
        options"). The sensor bench draws each CLK and EN edge in four pieces with 50 fF of pin
        wiring at the transient fixture's options, which the README's section "Simulating martemp
        in a deck" gives users. The other clocked benches keep their own tolerances
-       (``option-set`` in ``signoff/pending``).
+       (``option-set`` in ``signoff/pending``). The runaway starts in clkgen, at its input NAND and
+       the flip-flop's stack nodes; clkgen's logic at ten times its channel length ended every
+       plain-edge run but widened the P1 minus P2 window past 2 ns (same note, section "Plain clock
+       edges and a divider of long devices").
      - sensor at every corner; ``option-set`` in ``signoff/pending``
    * - R2.2
      - The drawn chopamp gives 198 uV of chopped residual at ff_hot in fast mode: the output
