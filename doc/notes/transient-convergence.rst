@@ -694,3 +694,91 @@ the bench set.
 Each of these moves a stop rather than removing it, which agrees with the section above: the step
 across a switching gate of clkgen is too long for an unlimited Newton update, and the remedy has to
 act on the whole of clkgen's switching.
+
+A divider that takes plain clock edges
+--------------------------------------
+A candidate clkgen ends every run of the small deck with plain CLK edges and meets chop_window and
+chop_period. It is not yet the cell of the product, because the whole sensor and the other clocked
+benches have not run with it. In it, the divider (M1 to M46: the input NAND, the clock buffers, the
+non-overlap NORs, the latches, their keepers and the data inverter) and the two NOR gates after the
+delay cell (M61 to M68) have ten times their channel length at the same width (4 um PMOS, 4.5 um
+NMOS, 10 um for the keepers), and the delay cell's rppd resistors are shortened from 115 to 60 um to keep
+the dead time. The phase buffers, the delay cell inverters, the ``late`` inverter and the output
+drivers keep their size. With it, the transient fixture would drive CLK with one plain PULSE and no
+wire capacitance on CLK.
+
+The small deck of the section "Plain clock edges and a divider of long devices" was run in 12 copies with the clock shifted by 0.37 ns, at
+the fixture's options, 60 us each (about 35 s a run). A run counts when it ends and P1 has 53
+rises after 7 us, each 1 us apart within 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt at 3.6 V, 10 ns, 40 %
+     - tt at 3.6 V, 1 ns, 60 %
+     - ss_cold, 10 ns
+     - ss_cold, 1 ns
+     - ff_hot, 10 ns
+     - ff_hot, 1 ns
+   * - divider (M1 to M46) at 10 times L
+     - 0 of 12 stopped
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 4 of 12
+   * - divider and P1, P2 gates (M61 to M68) at 10 times L, rppd 60 um
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+
+In the ff_hot runs of the first cell the probe library showed the runaway at ``phase_buffered``,
+``first``, ``second`` and ``second_stack`` (up to -470 V), about 70 ns after the CLK edge, where
+the slowed divider now switches the phase, with the time step far from any breakpoint. The
+windows of the candidates on the chop_window deck (fast, 40 %, 1 ns edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - window (ns), tt / ss_cold / ff_hot
+     - dead time (ns)
+     - clkgen current at tt (uA)
+   * - present, minimum L
+     - 0.42 / 0.45 / 0.45
+     - 13.5 to 17.7
+     - 6.93
+   * - divider at 10 times L
+     - 0.10 / 0.19 / 0.22
+     - 13.5 to 17.7
+     - 12.40
+   * - every logic gate at 10 times L
+     - 3.22 / not run / not run
+     - 9.7 to 19.4 (tt)
+     - 15.79
+   * - as above, ``late`` inverter (M59, M60) twice as wide
+     - 2.23 / 2.75 / not run
+     - 11.0 to 22.4
+     - 15.62
+   * - divider and P1, P2 gates at 10 times L, rppd 115 um
+     - 0.80 / 1.03 / 0.78
+     - 18.4 to 23.6
+     - 14.40
+   * - as above, rppd 60 um (candidate)
+     - see below
+     - 13.5 to 16.8
+     - 14.13
+
+The candidate met chop_window and chop_period in all 36 runs of ``signoff sim
+signoff/martemp.toml clkgen --corner C -j 2`` (schematic, reltol 1e-4 of the bench): window 0.60
+to 0.64 ns at tt, 0.85 to 0.88 ns at ss_cold and 0.57 to 0.62 ns at ff_hot, period error within
+0.013 ns, dead time 13.5 to 16.8 ns. About 4 minutes a corner on two threads.
+
+The whole sensor with the plain CLK of the fixture (``signoff sim signoff/martemp.toml sensor``) was
+not run with the candidate. Its clkgen draws 7.2 uA more at 2 MHz and 0.9 uA more at 250 kHz
+than the cell of minimum length, and the startup, ripple, chopofs and hbtv benches, which also
+use the fixture or clkgen, were not rerun either.
