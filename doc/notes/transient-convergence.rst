@@ -780,5 +780,58 @@ to 0.64 ns at tt, 0.85 to 0.88 ns at ss_cold and 0.57 to 0.62 ns at ff_hot, peri
 
 The whole sensor with the plain CLK of the fixture (``signoff sim signoff/martemp.toml sensor``) was
 not run with the candidate. Its clkgen draws 7.2 uA more at 2 MHz and 0.9 uA more at 250 kHz
-than the cell of minimum length, and the startup, ripple, chopofs and hbtv benches, which also
-use the fixture or clkgen, were not rerun either.
+than the cell of minimum length. The startup, ripple, chopofs and hbtv benches, which also use
+the fixture or clkgen, were not rerun.
+
+The sensor bench was then run with the candidate and the plain CLK of the fixture (1 ns edges at
+60 % duty in fast mode, 10 ns at 40 % in low power) at the three corners, ``signoff sim
+signoff/martemp.toml sensor --corner tt,ss_cold,ff_hot`` on the circuit of the candidate (schematic
+of the undrawn cells, extracted ptat and chopamp, 2026-12-27). Every run ended, and P1 divided in
+each, the ss_cold low-power run included. The loop residual moved, so the timing of P1 and P2
+against Q needs a look before the candidate becomes the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wake-up (us)
+     - error (C)
+     - supply current (uA)
+     - loop residual (uV)
+     - present cell, four-piece edges
+   * - tt, fast
+     - 40.76
+     - -1.129
+     - 83.40
+     - -40.48
+     - 40.91 us, -1.053 C, 75.83 uA, -25.55 uV
+   * - ss_cold, fast
+     - 49.83
+     - -0.428
+     - 71.27
+     - -1.95
+     - 47.77 us, -0.331 C, 17.83 uV
+   * - ff_hot, fast
+     - 24.75
+     - 0.739
+     - 100.97
+     - -71.11 (limit 60)
+     - 29.42 us, 0.805 C, -58.94 uV
+   * - tt, low power
+     - 198.36
+     - -0.917
+     - 24.36
+     - 0.73
+     - 198.56 us, -0.915 C, 23.21 uA, 1.23 uV
+   * - ss_cold, low power
+     - 285.96
+     - -0.403
+     - 20.52
+     - 8.52
+     - no figure (P1 skipped periods)
+   * - ff_hot, low power
+     - 160.12
+     - 1.112
+     - 29.32
+     - -6.23
+     - 160.28 us, 1.110 C, -6.81 uV

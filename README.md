@@ -45,11 +45,15 @@ smallest error over the three corners and four temperatures.
 Every figure below is from the clean-clone CI run of 2026-12-26 on commit 128ef52, in which ptat
 and chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
 schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
-ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS, `signoff/chopamp.toml`
-SIGNOFF OPEN, and `signoff/martemp.toml` SIGNOFF FAIL, only because its planted fault was not
-caught: loopstab's new state check rejects the faulty loop, so loop_pm gave no figure instead of a
-failing one. That fault is now aimed at its own check, `make check-loop`, which runs loopstab at tt
-in fast mode and fails when the held loop is off its equilibrium (design review DR1).
+ss_cold and ff_hot. The clean-clone CI run of 2026-12-27 on commit dbd0526, with the same circuits
+and benches, printed the same worst figure for every row (temp_error 4.1675 C, chop_offset
+197.69 uV, wake_fast 47.765 us, startup 0.539, loop_pm 63.70 deg), and the same 9 ripple runs and the
+same ss_cold low-power sensor run gave no value. In it `signoff/ptat.toml` gave SIGNOFF PASS and
+`signoff/chopamp.toml` and `signoff/martemp.toml` SIGNOFF OPEN, with every failing row on the
+pending list. The planted swapped-input fault is caught by its own check, `make check-loop`, which
+runs loopstab at tt in fast mode and fails when the held loop is off its equilibrium (design
+review DR1); in the run of 128ef52 it had been aimed at loop_pm, which the faulty loop leaves
+without a figure.
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
@@ -108,35 +112,34 @@ bench did not change).
 | clkgen, hbtv, junction, planted faults | 48 | | 45 | CI run of 6780389 |
 
 The chosen set sums to about 540 core-minutes against 240, so `ci-budget` stays in
-`signoff/pending`. Core-minutes per bench in the clean-clone CI run of 2026-12-26 (commit 128ef52,
-8 cores), summed from the file times of each run's folder:
+`signoff/pending`. Core-minutes per bench in the clean-clone CI run of 2026-12-27 (commit dbd0526,
+8 cores), summed over the run folders from the creation of each run's log to its last written
+file. Two other simulation jobs shared the machine during that run (load about 10 on 8 cores), so
+each run took longer than it would alone. The column for 128ef52 is the run of 2026-12-26, timed
+from each deck's file, which counts a queued run's wait as well.
 
-| configuration | bench | runs | core-minutes |
-|---|---|---|---|
-| martemp | startup | 6 | 164.6 |
-| martemp | chopofs | 120 | 127.8 |
-| martemp | ripple | 60 | 94.6 |
-| martemp | terr | 360 | 85.5 |
-| martemp | sensor | 6 | 44.5 |
-| martemp | hbtv | 3 | 21.9 |
-| martemp | clkgen | 36 | 21.9 |
-| chopamp | chopofs | 120 | 17.8 |
-| martemp | loopstab | 6 | 8.5 |
-| martemp | bufstab | 6 | 7.6 |
-| martemp | noise | 3 | 4.7 |
-| martemp | planted fault (loopstab) | 6 | 4.4 |
-| martemp | slope | 6 | 3.9 |
-| ptat | junction | 3 | 3.6 |
-| martemp | psr | 6 | 2.4 |
-| all | | 747 | 613.5 |
+| configuration | bench | runs | core-minutes (dbd0526) | core-minutes (128ef52) |
+|---|---|---|---|---|
+| martemp | startup | 6 | 177.8 | 164.6 |
+| martemp | chopofs | 120 | 156.0 | 127.8 |
+| martemp | ripple | 60 | 104.8 | 94.6 |
+| martemp | terr | 360 | 87.7 | 85.5 |
+| martemp | sensor | 6 | 50.8 | 44.5 |
+| martemp | clkgen | 36 | 31.8 | 21.9 |
+| martemp | hbtv | 3 | 23.7 | 21.9 |
+| chopamp | chopofs | 120 | 18.3 | 17.8 |
+| martemp | loopstab | 6 | 7.6 | 8.5 |
+| martemp | bufstab | 6 | 6.5 | 7.6 |
+| martemp | noise | 3 | 4.9 | 4.7 |
+| martemp | slope | 6 | 3.7 | 3.9 |
+| martemp | psr | 6 | 3.2 | 2.4 |
+| ptat | junction | 3 | 2.8 | 3.6 |
+| martemp | planted fault | 1 | 1.6 (`make check-loop`) | 4.4 (six loopstab runs) |
+| all | | 742 | 681.2 | 613.5 |
 
-The run took 5,519 s of wall time on 8 cores, 5,231 s of it for martemp, whose 88-minute spec
-check ended on the six startup runs (165 core-minutes, the fast ones over 30 minutes each on the
-loaded machine). On a 2-core machine it would not finish in CI's 120 minutes. Against the run of
-6780389 (597 core-minutes), the sensor bench costs 45 core-minutes where function, wake, idd and
-loopres cost 133, chopamp's own chopofs 18 against 93, and terr, the dc benches and ripple, which
-now reach a checked state on every run or stop at a CLK edge, cost 117 against 73 and 95 against
-57.
+The run of dbd0526 took 5,898 s of wall time, 5,635 s of it for martemp, whose 92-minute spec check
+ended on the six startup runs, which started 55 minutes into it. The run of 128ef52 took 5,519 s.
+On a 2-core machine neither would finish in CI's 120 minutes.
 
 ## Drawn core
 
