@@ -835,3 +835,19 @@ against Q needs a look before the candidate becomes the cell.
      - 29.32
      - -6.23
      - 160.28 us, 1.110 C, -6.81 uV
+
+The other clocked benches were then run with the candidate in the same way (``signoff sim
+signoff/martemp.toml BENCH``, schematic of the undrawn cells, extracted ptat and chopamp,
+2026-12-27, on a machine shared with other runs):
+
+* ripple at tt and ss_cold in both speeds and at ff_hot in low power: all 50 runs ended, the 8 of
+  them that had stopped in the clean-clone CI run of dbd0526 (tt fast 7 and 10, tt low power 10,
+  ss_cold fast 5, ss_cold low power 5, ff_hot low power 1, 2, 8 and 10) among them. The samples gave
+  0.0067 to 0.117 mV, and the row's worst was 0.173 mV at ff_hot in low power (limit 2.5 mV).
+  ff_hot in fast mode was not run.
+* chopofs at tt in fast mode: all 20 runs ended, 176.2 uV (|mean| + 3 sigma) against 177.6 uV with
+  the present cell. The first five samples moved by 2 to 8 uV.
+* startup in low power: 1.0009 and 1.0015 at ff_hot, 0.666 and 0.540 at ss_cold, 0.987 and 0.944
+  at tt (1 us and 20 us ramps), as with the present cell, since the ratio is still read 150 us
+  after the ramp. In fast mode the 1 us ramp gave 1.0038 (tt), 0.988 (ss_cold) and 1.0043 (ff_hot);
+  the 20 us ramps had not ended when this was written.
