@@ -849,5 +849,6 @@ signoff/martemp.toml BENCH``, schematic of the undrawn cells, extracted ptat and
   the present cell. The first five samples moved by 2 to 8 uV.
 * startup in low power: 1.0009 and 1.0015 at ff_hot, 0.666 and 0.540 at ss_cold, 0.987 and 0.944
   at tt (1 us and 20 us ramps), as with the present cell, since the ratio is still read 150 us
-  after the ramp. In fast mode the 1 us ramp gave 1.0038 (tt), 0.988 (ss_cold) and 1.0043 (ff_hot);
-  the 20 us ramps had not ended when this was written.
+  after the ramp. In fast mode every run ended: 1.0038 and 0.9844 at tt, 0.988 and 0.956 at
+  ss_cold, 1.0043 and 1.0002 at ff_hot, so 3 of 12 ratios lie outside 0.95 to 1.05, the same three
+  as with the present cell.
