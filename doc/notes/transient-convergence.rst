@@ -685,7 +685,8 @@ the bench set.
      - all four
      - the low-power ff_hot runs took 187 s against about 90 s; the sensor's low-power run at
        ss_cold then stopped at 164 us. A second ``.options cshunt`` line later in the deck left
-       the figures unchanged to the last digit, so ngspice takes ``cshunt`` from the first line
+       the figures unchanged to the last digit, so ngspice evidently takes ``cshunt`` from the first
+       line
    * - 20 fF from each of the seven stack nodes of clkgen to VSS (diagnostic copy)
      - tt fast 7, ff_hot low power 1
      - the sensor's low-power run at ss_cold stopped at 313.7 us, and a plain 10 ns CLK at tt
@@ -698,8 +699,9 @@ act on the whole of clkgen's switching.
 A divider that takes plain clock edges
 --------------------------------------
 A candidate clkgen ends every run of the small deck with plain CLK edges and meets chop_window and
-chop_period. It is not yet the cell of the product, because the whole sensor and the other clocked
-benches have not run with it. In it, the divider (M1 to M46: the input NAND, the clock buffers, the
+chop_period. It is not yet the cell of the product, because its loop residual at ff_hot in fast
+mode misses its limit, and hbtv, ripple at ff_hot in fast mode and chopofs beyond tt in fast
+mode have not run with it (below). In it, the divider (M1 to M46: the input NAND, the clock buffers, the
 non-overlap NORs, the latches, their keepers and the data inverter) and the two NOR gates after the
 delay cell (M61 to M68) have ten times their channel length at the same width (4 um PMOS, 4.5 um
 NMOS, 10 um for the keepers), and the delay cell's rppd resistors are shortened from 115 to 60 um to keep
@@ -778,10 +780,8 @@ signoff/martemp.toml clkgen --corner C -j 2`` (schematic, reltol 1e-4 of the ben
 to 0.64 ns at tt, 0.85 to 0.88 ns at ss_cold and 0.57 to 0.62 ns at ff_hot, period error within
 0.013 ns, dead time 13.5 to 16.8 ns. About 4 minutes a corner on two threads.
 
-The whole sensor with the plain CLK of the fixture (``signoff sim signoff/martemp.toml sensor``) was
-not run with the candidate. Its clkgen draws 7.2 uA more at 2 MHz and 0.9 uA more at 250 kHz
-than the cell of minimum length. The startup, ripple, chopofs and hbtv benches, which also use
-the fixture or clkgen, were not rerun.
+With the candidate, clkgen draws 7.2 uA more at 2 MHz and 0.9 uA more at 250 kHz
+than the cell of minimum length.
 
 The sensor bench was then run with the candidate and the plain CLK of the fixture (1 ns edges at
 60 % duty in fast mode, 10 ns at 40 % in low power) at the three corners, ``signoff sim
@@ -840,7 +840,7 @@ The other clocked benches were then run with the candidate in the same way (``si
 signoff/martemp.toml BENCH``, schematic of the undrawn cells, extracted ptat and chopamp,
 2026-12-27, on a machine shared with other runs):
 
-* ripple at tt and ss_cold in both speeds and at ff_hot in low power: all 50 runs ended, the 8 of
+* ripple at tt and ss_cold in both speeds and at ff_hot in low power: all 50 runs ended, the 9 of
   them that had stopped in the clean-clone CI run of dbd0526 (tt fast 7 and 10, tt low power 10,
   ss_cold fast 5, ss_cold low power 5, ff_hot low power 1, 2, 8 and 10) among them. The samples gave
   0.0067 to 0.117 mV, and the row's worst was 0.173 mV at ff_hot in low power (limit 2.5 mV).
