@@ -35,10 +35,13 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 * the print step also caps the time step; the clock edges are breakpoints
 .csparam max_step={speed > 0.5 ? 20n : 100n}
 
-* Truncation-error factor 15 (ngspice's default is 7) with reltol 1e-4: on five runs (tt nominal in
-* both speeds, ff_hot samples 1 and 2 in fast mode and 2 in low power) the offset moved by 0.02 to
+* Gear with reltol 1e-4 and truncation-error factor 15, tighter than the transient options of the
+* other clocked benches: at those (reltol 1e-3, trtol 40) the offsets of samples 1 to 5 at tt in
+* fast mode moved by 1.6 to 14.2 uV (design note "Clocked transients stopping in the simulator",
+* section "One set of options"). trtol 15 against ngspice's 7: on five runs (tt nominal in both
+* speeds, ff_hot samples 1 and 2 in fast mode and 2 in low power) the offset moved by 0.02 to
 * 0.36 uV and the run time fell by a fifth to two fifths
-.options trtol=15
+.options method=gear reltol=1e-4 trtol=15
 
 * supplies and logic pins, 1 kohm sources
 vsupply VDD 0 {vdd}
@@ -48,14 +51,8 @@ renable enable_source EN 1k
 vspeed speed_source 0 {speed*vddd}
 rspeed speed_source SPEED 1k
 
-* chip clock held low for the frozen periods, then 2 ns edges, drawn as four quarter-swing pulses
-* in series so that every quarter of every edge is a breakpoint. With plain 2 ns edges ngspice
-* took a nanosecond of an edge in one step, the Newton iteration ran away in clkgen and 7 of 8 runs
-* at ff_hot in low power stopped (design note "Clocked transients stopping in the simulator").
-vclock0 clock_source clock_1 pulse(0 {vddd/4} {clock_start} 0.5n 0.5n {duty*clock_period + 1n} {clock_period})
-vclock1 clock_1 clock_2 pulse(0 {vddd/4} {clock_start + 0.5n} 0.5n 0.5n {duty*clock_period} {clock_period})
-vclock2 clock_2 clock_3 pulse(0 {vddd/4} {clock_start + 1n} 0.5n 0.5n {duty*clock_period - 1n} {clock_period})
-vclock3 clock_3 0 pulse(0 {vddd/4} {clock_start + 1.5n} 0.5n 0.5n {duty*clock_period - 2n} {clock_period})
+* chip clock held low for the frozen periods, then a plain pulse with 2 ns edges
+vclock clock_source 0 pulse(0 {vddd} {clock_start} 2n 2n {duty*clock_period - 2n} {clock_period})
 rclock clock_source CLK 1k
 
 * Wiring of the logic pins. Without it each pin is 1 kohm into a few fF of lv gate (a 2 ps node),

@@ -21,6 +21,11 @@ clkgen phase windows, chopper period and dead time, woken by EN with CLK running
 .csparam vddd={vddd}
 .csparam run_end={stop}
 
+* Gear with reltol 1e-4 and ngspice's own trtol 7, tighter than the transient options of the other
+* clocked benches: the figures are sub-nanosecond differences of edge times, and at those options
+* (reltol 1e-3, trtol 40) the window read 6.7 ns against 0.64 ns at tt, fast, 1 ns edges; reltol
+* 1e-3 with trtol 7 moved windows by up to 0.5 ns and stopped one run of 36 (design note "Clocked
+* transients stopping in the simulator", section "One set of options")
 .options method=gear reltol=1e-4
 
 * supplies from zero, clkgen on a source of its own
@@ -30,14 +35,9 @@ vsupply VDD 0 pwl(0 0 100n {vdd})
 vclkgen VDDCLK 0 pwl(0 0 100n {vdd})
 vlogic VDDD 0 pwl(0 0 100n {vddd})
 
-* chip clock and enable through 1 kohm
-* each clock and enable edge is drawn as four straight pieces of one slope, so the breakpoints restart
-* the time step inside the edge. On a plain 5 ns ramp the step grew past 1 ns, the lv input inverter
-* switched inside one step, and ngspice stopped with every node at nan
-.param fall={duty*clock_period}
-vclock clock_source 0 pwl(0 0 {edge/4} {vddd/4} {edge/2} {vddd/2} {3*edge/4} {3*vddd/4} {edge} {vddd}
-+ {fall} {vddd} {fall + edge/4} {3*vddd/4} {fall + edge/2} {vddd/2} {fall + 3*edge/4} {vddd/4} {fall + edge} 0
-+ {clock_period} 0) r=0 td={clock_delay}
+* chip clock and enable through 1 kohm, the clock a plain pulse; the enable edge in four straight
+* pieces of one slope, whose breakpoints restart the time step inside the edge
+vclock clock_source 0 pulse(0 {vddd} {clock_delay} {edge} {edge} {duty*clock_period - edge} {clock_period})
 rclock clock_source CLK 1k
 venable enable_source 0 pwl(0 0 {wake} 0 {wake + edge/4} {vddd/4} {wake + edge/2} {vddd/2}
 + {wake + 3*edge/4} {3*vddd/4} {wake + edge} {vddd})

@@ -20,10 +20,9 @@ martemp bipolar junctions: vdd first with vddd absent, vddd, EN, SPEED down and 
 .param toff=60u
 .csparam supply={vdd}
 
-* the transient fixture's tolerances: with every logic edge drawn in four pieces the run ends at the
-* three corners in about 5 minutes, against 26 with reltol 1e-4 and trtol 7; it gives 0.630, 0.736
-* and 0.499 V at tt, ss_cold and ff_hot (runs of 2026-12-26), where the tighter run gave 0.736 V
-* worst (CI run of 59e4eda)
+* the transient fixture's options and its plain CLK pulse: the three corners end in about 9 minutes
+* a run and give 0.624, 0.734 and 0.495 V at tt, ss_cold and ff_hot (signoff sim of hbtv,
+* 2026-12-27), where reltol 1e-4 and trtol 7 had given 0.736 V worst (CI run of 59e4eda)
 
 .control
 save v(xdut.xcore.xanalog.xptat.va) v(xdut.xcore.xanalog.xptat.q2) i(vdd) v(xdut.xcore.p1)

@@ -1,9 +1,8 @@
-* transient testbench fixture: supplies, pins driven through 1 kohm with 2 ns edges (CLK edges set by edge), adc load
+* transient testbench fixture: supplies, pins driven through 1 kohm with 2 ns edges, CLK a plain pulse (edges set by edge), adc load
 * the chip clock runs at twice the chopper frequency, clkgen divides it by two
 
-* looser time-step control: the clock edges set the run time, and the figures are in mV;
-* klu factors the 729-unit array about a fifth faster, and no transient deck runs .noise
-.options reltol=1e-3 trtol=40 itl4=100 klu
+* the transient options of the clocked benches
+.include tran_options.spice
 .param tclk={speed ? 500n : 4u}
 .param duty=0.5
 .param tclk0=100n
@@ -26,7 +25,7 @@
 * tramp > 0 ramps vdd and vddd from zero; tvddd > 0 holds vddd at zero until then
 vdd VDD 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
 vddd VDDD 0 pwl(0 {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n)} {tramp + tvddd > 0 ? 0 : vddd} {max(tvddd, 1n) + max(tramp, 1u)} {vddd})
-* Every logic edge is drawn as four straight pieces of one slope, so the breakpoints restart the
+* Each EN and SPEED edge is drawn as four straight pieces of one slope, so the breakpoints restart the
 * time step inside the edge. On a plain ramp the step grew past 0.7 ns, the lv input inverter of a
 * level shifter switched inside one step, and ngspice stopped with every node at nan.
 * ten = 0 holds EN high from the start: the run then begins at the sensor's settled operating point
@@ -38,23 +37,16 @@ ven en_source 0 pwl(0 {en0} {ton} {en0} {ton + tedge/4} {en0 + (vddd - en0)/4}
 vspeed speed_source 0 pwl(0 {speed0} {tslow} {speed0} {tslow + 0.5n} {3*speed0/4} {tslow + 1n} {speed0/2}
 + {tslow + 1.5n} {speed0/4} {tslow + 2n} 0 {tfast} 0 {tfast + 0.5n} {vddd/4} {tfast + 1n} {vddd/2}
 + {tfast + 1.5n} {3*vddd/4} {tfast + 2n} {vddd})
-.param fall={duty*tclk}
-* CLK as four quarter-swing pulses in series, each switching in its own quarter of the edge. A
-* repeated PWL gave no breakpoints inside the edges after its first period, so ngspice took whole
-* 2 ns edges in one step, its Newton iteration ran away in clkgen and the run stopped.
-vclk0 clk_source clk_1 pulse(0 {vddd/4} {tclk0} {edge/4} {edge/4} {fall + edge/2} {tclk})
-vclk1 clk_1 clk_2 pulse(0 {vddd/4} {tclk0 + edge/4} {edge/4} {edge/4} {fall} {tclk})
-vclk2 clk_2 clk_3 pulse(0 {vddd/4} {tclk0 + edge/2} {edge/4} {edge/4} {fall - edge/2} {tclk})
-vclk3 clk_3 0 pulse(0 {vddd/4} {tclk0 + 3*edge/4} {edge/4} {edge/4} {fall - edge} {tclk})
+* CLK as one plain pulse, as a user's deck drives it
+vclk clk_source 0 pulse(0 {vddd} {tclk0} {edge} {edge} {duty*tclk - edge} {tclk})
 ren en_source EN 1k
 rspeed speed_source SPEED 1k
 rclk clk_source CLK 1k
 
-* wiring of the logic pins from the imager's control logic: without it each pin is 1 kohm into one
-* lv gate, a time constant of a few ps, and runs stopped at clock edges
+* wiring of EN and SPEED from the imager's control logic: without it each pin is 1 kohm into one
+* lv gate, a time constant of a few ps, and runs stopped at their edges; CLK has no pin load
 cwire_en EN 0 50f
 cwire_speed SPEED 0 50f
-cwire_clk CLK 0 50f
 vtrack TRACK 0 {vdd}
 
 xdut VDD 0 VDDD EN SPEED CLK VOUT martemp

@@ -152,16 +152,16 @@ Review of the first circuit
      - Blocks every transient row
      - The cause is one failed Newton attempt at a clock edge. ngspice's OSDI load starts the retry
        from the failed iterate, the iterations run away to megavolts in clkgen and PSP returns nan.
-       The CLK of both transient fixtures is four quarter-swing pulses in series, so every piece
-       of every edge is a breakpoint and the first step after it is 50 ps. The self-heating of
-       the units is off (under 50 nW a unit) and the logic pins carry 50 fF of wiring (design note
-       "Clocked transients stopping in the simulator", with its smallest deck and probe,
-       ``make edge-runaway``).
-     - Every configuration's whole run. startup runs with ngspice's own trtol 7, with which every
-       startup run ends (its 20 us ramp had stopped at tt in both modes and at ff_hot in fast
-       mode). The dc benches take their states from a held-phase transient (R2.3), and ripple
-       starts from its own held-phase transients; the runs that still stop are listed under
-       ``run-stops`` in ``signoff/pending``
+       clkgen's divider and its P1 and P2 gates have ten times their channel length, so a plain
+       CLK edge no longer switches them inside one step, and CLK is one plain pulse with no pin
+       load (R2.1). EN and SPEED edges are still four pieces into 50 fF of wiring. The
+       self-heating of the units is off (under 50 nW a unit) (design note "Clocked transients
+       stopping in the simulator", with its smallest deck and probe, ``make edge-runaway``).
+     - Every configuration's whole run. startup runs at reltol 1e-4 and ngspice's own trtol 7,
+       with which every startup run ends (at the transient options of the sensor its low-power
+       runs at tt stopped in the CLK shifter's latch). The dc benches take their states from a
+       held-phase transient (R2.3), and ripple starts from its own held-phase transients; runs
+       that still stop would be listed under ``run-stops`` in ``signoff/pending``
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset
@@ -250,17 +250,19 @@ Review of release 0.2 in progress
      - A user's deck with a plain PULSE CLK (10 ns edges, 40 % duty, tt, 3.6 V) stops ngspice at
        the first CLK edge after EN, and each bench chose its own tolerances.
      - Blocks the user's own simulation
-     - Not fixed. A copy of the sensor bench with plain PULSE edges stopped under every option set
-       that ends in a time CI can carry, and ran 71 minutes without ending at trtol 1 (design note
-       "Clocked transients stopping in the simulator", section "Plain clock edges and one set of
-       options"). The sensor bench draws each CLK and EN edge in four pieces with 50 fF of pin
-       wiring at the transient fixture's options, which the README's section "Simulating martemp
-       in a deck" gives users. The other clocked benches keep their own tolerances
-       (``option-set`` in ``signoff/pending``). The runaway starts in clkgen, at its input NAND and
-       the flip-flop's stack nodes; clkgen's logic at ten times its channel length ended every
-       plain-edge run but widened the P1 minus P2 window past 2 ns (same note, section "Plain clock
-       edges and a divider of long devices").
-     - sensor at every corner; ``option-set`` in ``signoff/pending``
+     - The runaway started in clkgen, at its input NAND and the flip-flop's stack nodes. Its
+       divider (M1 to M46) and its P1 and P2 gates (M61 to M68) now have ten times their channel
+       length and the delay cell's rppd 60 um in place of 115 um, which ends every plain-edge run
+       of the small deck and keeps chop_window (design note "Clocked transients stopping in the
+       simulator", section "A divider that takes plain clock edges"). Every bench drives CLK as
+       one plain PULSE with no pin load. sensor, ripple and hbtv run at one set of options,
+       ``benches/tran_options.spice``, the first line of the README's section "Simulating martemp
+       in a deck". clkgen and chopofs keep reltol 1e-4 for the precision of their figures, and
+       startup keeps reltol 1e-4 and trtol 7, because at the set its low-power runs at tt stopped
+       in the CLK shifter's latch (same note, section "One set of options"; ``option-set`` in
+       ``signoff/pending``).
+     - sensor, ripple and hbtv at every corner with a plain PULSE CLK; ``option-set`` in
+       ``signoff/pending``
    * - R2.2
      - The drawn chopamp gives 198 uV of chopped residual at ff_hot in fast mode: the output
        chopper swaps drains whose levels only matching makes equal.
@@ -292,9 +294,11 @@ Review of release 0.2 in progress
        the loop can have settled at ss_cold.
      - Blocks wake_fast and startup
      - Not built in this release. Read after the wake-up limit, one low-power startup run with
-       its two ramps took 63.5 minutes at tt (ratio 0.997), and three of them would set CI's
-       longest path past its limit, so startup still reads 150 us after the ramp
-       (``startup-read`` in ``signoff/pending``). The preset of PG and the Miller capacitor (FC6)
+       its two ramps took 63.5 minutes at tt (ratio 0.997) at reltol 1e-4 and trtol 7, the tt
+       runs stopped at the sensor's options, and reltol 1e-3 with trtol 7 took about 26 minutes
+       a ramp (design note "Clocked transients stopping in the simulator", section "One set of
+       options"), so startup still reads 150 us after the ramp (``startup-read`` in
+       ``signoff/pending``). The preset of PG and the Miller capacitor (FC6)
        is not built either, so wake_fast stays in ``signoff/pending``.
      - ``signoff/pending``; startup and sensor at every corner
    * - R2.6
@@ -340,12 +344,11 @@ Review of release 0.2 in progress
      - A plain-edge bench of lvlshift and clkgen alone never wakes the array or the start-up
        circuit.
      - Blocks the user's own simulation
-     - The sensor bench wakes the whole sensor with CLK at 1 ns edges and 60 % duty in fast mode
-       and 10 ns edges and 40 % duty in low power, through 1 kohm, at every corner. Its edges are
-       still drawn in four pieces with 50 fF of pin wiring, as for R2.1. At ss_cold in low power
-       the chopper does not divide at the fixture's options, and the bench's period check holds
-       that run's figures back.
-     - sensor at every corner; ``option-set`` in ``signoff/pending``
+     - The sensor bench wakes the whole sensor with CLK a plain PULSE at 1 ns edges and 60 % duty
+       in fast mode and 10 ns edges and 40 % duty in low power, through 1 kohm with no pin load,
+       at every corner, under the options of the README's simulation section. With the divider of
+       long devices (R2.1) the chopper divides at ss_cold in low power too.
+     - sensor at every corner
    * - R2.12
      - ``make run`` on a fresh clone stopped for want of the ptat extraction.
      - Blocks a newcomer

@@ -2,12 +2,17 @@
 # below, then the phase buffer, delay cell and output drivers copied from the previous clkgen.sch
 # (git show 7c5495b:xschem/clkgen.sch), renumbered and moved down.
 # usage: python3 xschem/clkgen_sch.py PREVIOUS.sch xschem/clkgen.sch
+# The divider's devices and the P1 and P2 gates are drawn at ten times the channel length of the
+# previous cell, same widths, and the delay resistors at 60 um in place of 115 um (design note
+# "Clocked transients stopping in the simulator", section "A divider that takes plain clock edges").
 import re, sys
 old = open(sys.argv[1]).read().split('\n')
 # devices of the new flip-flop: (kind, name, d, g, s, w, l, comment)
 P, N = 'pmos', 'nmos'
 new = []
+LONG = 10
 def m(kind, d, g, s, w, l, note):
+    l = f'{float(l[:-1]) * LONG:g}u'
     new.append((kind, d, g, s, w, l, note))
 def inv(o, i, wp, wn, note, lp='0.4u', ln='0.45u'):
     m(P, o, i, 'VDD', wp, lp, note); m(N, o, i, 'VSS', wn, ln, note)
@@ -67,7 +72,7 @@ for k, (kind, d, g, s, w, l, note) in enumerate(new, 1):
     out.append(f'C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 {{name=M{k} l={l} w={w} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X}}')
     top, bottom = (s, d) if kind == P else (d, s)
     out += [pin(x + 20, y - 30, 1, top), pin(x - 20, y, 0, g), pin(x + 20, y + 30, 1, bottom), pin(x + 20, y, 1, b)]
-    out.append(f'T {{{note}}} {x - 40} {y + 55} 0 0 0.2 0.2 {{}}')
+    out.append(f'T {{{note}; {LONG}x L}} {x - 40} {y + 55} 0 0 0.2 0.2 {{}}')
     row = (k - 1) // 6
 # the phase buffer, delay cell and output drivers are kept from the old cell, renumbered and moved down
 start = next(i for i, l in enumerate(old) if 'name=M27 ' in l)
@@ -89,5 +94,13 @@ for l in old[start:]:
     if dev:
         count += 1
         rest = rest.replace(f'name=M{dev.group(1)} ', f'name=M{count} ')
+    if dev and 61 <= count <= 68:
+        rest = re.sub(r' l=(\S+)u ', lambda g: f' l={float(g.group(1)) * LONG:g}u ', rest)
+    if re.search(r'name=R[12] ', rest):
+        rest = rest.replace(' l=115u ', ' l=60u ')
+    if head.startswith('T {p1 gate') or head.startswith('T {p2 gate'):
+        head = head[:-1] + f'; {LONG}x L}}'
+    if head.startswith('T {rppd for its small spread'):
+        head = 'T {rppd for its small spread and tc; 60 um sets the dead time with the long gates}'
     out.append(f'{head} {x} {y} {rest}')
 open(sys.argv[2], 'w').write('\n'.join(out) + '\n')

@@ -698,15 +698,17 @@ act on the whole of clkgen's switching.
 
 A divider that takes plain clock edges
 --------------------------------------
-A candidate clkgen ends every run of the small deck with plain CLK edges and meets chop_window and
-chop_period. It is not yet the cell of the product, because its loop residual at ff_hot in fast
-mode misses its limit, and hbtv, ripple at ff_hot in fast mode and chopofs beyond tt in fast
-mode have not run with it (below). In it, the divider (M1 to M46: the input NAND, the clock buffers, the
+A clkgen of longer devices ends every run of the small deck with plain CLK edges and meets
+chop_window and chop_period, and it is now the cell of the product (``LONG`` in
+``xschem/clkgen_sch.py``; the
+sections "The loop residual with the divider of long devices" and "One set of options" below say
+why). Its loop residual at ff_hot in fast mode misses its limit (``loop_residual`` in
+``signoff/pending``). It is called the candidate in the runs below, made before it was kept. In it, the divider (M1 to M46: the input NAND, the clock buffers, the
 non-overlap NORs, the latches, their keepers and the data inverter) and the two NOR gates after the
 delay cell (M61 to M68) have ten times their channel length at the same width (4 um PMOS, 4.5 um
 NMOS, 10 um for the keepers), and the delay cell's rppd resistors are shortened from 115 to 60 um to keep
 the dead time. The phase buffers, the delay cell inverters, the ``late`` inverter and the output
-drivers keep their size. With it, the transient fixture would drive CLK with one plain PULSE and no
+drivers keep their size. With it, the transient fixture drives CLK with one plain PULSE and no
 wire capacitance on CLK.
 
 The small deck of the section "Plain clock edges and a divider of long devices" was run in 12 copies with the clock shifted by 0.37 ns, at
@@ -852,3 +854,119 @@ signoff/martemp.toml BENCH``, schematic of the undrawn cells, extracted ptat and
   after the ramp. In fast mode every run ended: 1.0038 and 0.9844 at tt, 0.988 and 0.956 at
   ss_cold, 1.0043 and 1.0002 at ff_hot, so 3 of 12 ratios lie outside 0.95 to 1.05, the same three
   as with the present cell.
+* ripple at ff_hot in fast mode: all 10 runs ended at the transient fixture's options, worst
+  0.0698 mV (``signoff sim signoff/martemp.toml ripple --corner ff_hot``, fast mode, 2026-12-27).
+
+The loop residual with the divider of long devices
+--------------------------------------------------
+The candidate moved the loop residual at ff_hot in fast mode from -56.8 uV (present cell, the
+same sensor deck with a plain CLK at 1 ns and 60 %) to -71.1 uV. The long devices slow the
+divider, so the first suspect was Q, which the divider drives without the delay cell of P1 and P2.
+``signoff sim signoff/martemp.toml clkgen`` at 1 ns edges and 60 % duty in fast mode gave, as
+Q's edge minus the edge of the phase it should follow (tt / ss_cold / ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Q rise minus P1 rise (ns)
+     - Q fall minus P2 rise (ns)
+   * - present, minimum L
+     - -0.04 / -0.11 / +0.02
+     - -0.42 / -0.49 / -0.38
+   * - candidate
+     - -3.4 to -4.3 at the three corners
+     - -3.4 to -4.3
+
+P1B minus P1 stayed about -0.5 ns in both cells, and P1's 10 to 90 % rise went from 0.65 to
+0.78 ns. Two variants brought Q back to P1's timing, each on the whole sensor at ff_hot in fast
+mode (``signoff sim signoff/martemp.toml sensor --corner ff_hot --at speed=1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - clkgen
+     - Q minus P1 (ns)
+     - window (ns, tt)
+     - loop residual (uV)
+   * - present, minimum L
+     - about 0
+     - 0.42
+     - -56.84
+   * - candidate
+     - -3.4 to -4.3
+     - 0.60 to 0.64
+     - -71.11 (twice)
+   * - candidate, Q from a copy of the P1 gate (a NOR of ``late_bar`` and VSS at the sizes of M61
+       to M64) driving the Q buffers
+     - about 0
+     - 1.34
+     - -68.40
+   * - as above, the copy's pull-down 1.5 um wide and the ``late`` inverter (M57, M58) twice as
+       wide (2.4 um and 0.8 um)
+     - -0.24 to -0.77 (rise -0.45)
+     - 0.50 to 1.02
+     - -83.89
+
+Aligning Q does not bring the residual back, and the residual moves by 15 uV between variants
+whose phases differ by a fraction of a nanosecond, so its figure at ff_hot is set by sub-ns details
+of the chopper's charge injection rather than by Q. The candidate is kept as drawn and run; the
+variants were not kept. ``loop_residual`` stays in ``signoff/pending`` with -71.1 uV at ff_hot in
+fast mode, and the output chopper's redesign (design review R2.2) is where it is to be met.
+
+One set of options
+------------------
+With the candidate clkgen every clocked bench was tried at one set, the transient fixture's
+``method=gear reltol=1e-3 trtol=40 itl4=100 klu``, now in ``benches/tran_options.spice``, which the
+fixture includes and the README's section "Simulating martemp in a deck" gives users. The CLK of
+every bench is one plain PULSE with no pin wiring.
+
+* sensor, ripple and hbtv run at that set.
+* clkgen (chop_window): at the set, the window read 6.7 ns at tt in fast mode against 0.64 ns at
+  reltol 1e-4, and the period error 2.65 ns: with edges of 1 ns the step the truncation error
+  allows at trtol 40 is longer than the window it has to resolve. reltol 1e-3 at trtol 7 read
+  windows up to 0.5 ns too low and stopped 1 of 36 runs (ss_cold, 60 %, 5 ns edges, fast mode,
+  node ``clk``); a step cap of 0.25 ns at trtol 40 read 0.643 ns in 49 s against 37 s at reltol
+  1e-4. The bench keeps reltol 1e-4 at ngspice's trtol 7, with which its 36 runs ended and met
+  chop_window at every corner (section above).
+* chopofs (chop_offset): at the set all 20 runs at tt in fast mode ended and gave 164.25 uV, but
+  samples 1 to 5 read 32.23, 73.30, 42.79, 11.46 and 56.77 uV against 33.79, 77.03, 52.13, 25.71
+  and 64.03 uV at reltol 1e-4 and trtol 15, up to 14.2 uV apart on a limit of 60 uV, so the bench
+  keeps reltol 1e-4 and trtol 15.
+* startup, read after the wake-up limits as design review R2.5 asks (four chopper periods from
+  40 us or 400 us after the ramp), in low power (``signoff sim signoff/martemp.toml startup
+  --at speed=0``, 2026-12-27, on a machine running eight to ten simulations):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - options and CLK
+       - tt (1 us, 20 us ramp)
+       - ss_cold
+       - ff_hot
+     * - the set, 2 ns edges
+       - 20 us ramp stopped at 176.1 us; the 1 us ramp not recorded
+       - 0.9983; the 20 us ramp not run to its end
+       - not recorded
+     * - the set, 10 ns edges at 40 % as in the sensor bench
+       - 1 us ramp stopped at 136.1 us; 0.9970 after the 20 us ramp
+       - 0.9983, 0.9983
+       - 1.0029 after the 1 us ramp
+     * - the set, 2 ns edges, 20 fF on the CLK shifter's idle output CLKHB
+       - stopped at 204.1 and 424.1 us
+       - stopped at 216.2 and 256.2 us
+       - 1.0029 after the 1 us ramp
+     * - reltol 1e-3 and trtol 7, 2 ns edges
+       - 0.9970 after the 1 us ramp, about 26 minutes a ramp
+       - not run to its first read
+       - 1.0029 after the 1 us ramp
+
+  In fast mode at the set the runs at tt and ss_cold ended (0.9968 and 0.9956 at tt, 0.9968 and
+  0.9934 at ss_cold), and ff_hot gave 1.0022 after the 1 us ramp; its 20 us ramp was not recorded.
+  The probe library on the stopped tt run of the second row showed the first runaway at
+  133.707 us, a CLK falling edge, on the CLK shifter's latch node (the drain of its M12 at -4.9 V),
+  then its output CLKHB at -36 V and clkgen's master NOR stack (M9, M10) at 47 V at the next rising
+  edge, 136.12 us; ngspice then named a core unit. The divider of long devices no longer runs away
+  first, but the CLK shifter's latch still can in a low-power start-up from zero supplies. startup therefore keeps gear, reltol 1e-4 and
+  trtol 7, with which every run ends, and reads the ratio 30 us and 150 us after the ramp as before
+  (``startup-read`` in ``signoff/pending``); a run that the simulator stops prints no ratio.

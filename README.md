@@ -205,25 +205,25 @@ in the state that its first rising CLK edge after EN leaves.
     .options method=gear reltol=1e-3 trtol=40 itl4=100 klu rshunt=1e12 cshunt=1e-15
 
 These are the transient options of the sensor bench, `benches/sensor.sp`, which wakes the sensor
-from power-down by EN with CLK running at every corner. Include the kit's corner libraries,
-`spice/cells.spice` (the leaf netlists that `make netlists` writes) and `spice/martemp.spice`,
-and drive the logic pins as that bench does:
+from power-down by EN with CLK running at every corner, and of the ripple and hbtv benches
+(`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt). Include the kit's
+corner libraries, `spice/cells.spice` (the leaf netlists that `make netlists` writes) and
+`spice/martemp.spice`, and drive CLK as a plain pulse through the imager's source resistance, with
+no wiring capacitance needed on the pin:
 
-    * CLK, 2 MHz, 1 ns edges: each edge drawn as four quarter-swing pulses in series
-    vclk0 clk_source clk_1 pulse(0 {vddd/4} 100n 0.25n 0.25n {0.6*500n + 0.5n} 500n)
-    vclk1 clk_1 clk_2 pulse(0 {vddd/4} 100.25n 0.25n 0.25n {0.6*500n} 500n)
-    vclk2 clk_2 clk_3 pulse(0 {vddd/4} 100.5n 0.25n 0.25n {0.6*500n - 0.5n} 500n)
-    vclk3 clk_3 0 pulse(0 {vddd/4} 100.75n 0.25n 0.25n {0.6*500n - 1n} 500n)
+    * CLK, 2 MHz, 1 ns edges, 60 % duty
+    vclk clk_source 0 pulse(0 {vddd} 100n 1n 1n {0.6*500n - 1n} 500n)
     rclk clk_source CLK 1k
-    cwire_clk CLK 0 50f
 
-EN and SPEED are drawn the same way, each through 1 kohm with 50 fF of wiring. A plain PULSE
-edge on CLK or EN still stops ngspice with "timestep too small" a few microseconds after EN, under
-every option set tried at a run time the benches can afford (design note "Clocked transients
-stopping in the simulator"), so this stands in `signoff/pending`. At these options the chopper
-did not divide in low power at ss_cold with 10 ns CLK edges, and divided with 1 ns edges. Save
-only the nodes that the deck measures: a fast-mode run of 80 us takes about 9 minutes on one core,
-most of it in the 729 npn13G2 units of the core.
+The sensor bench drives CLK this way (1 ns edges at 60 % in fast mode, 10 ns at 40 % in low power)
+and EN and SPEED through 1 kohm with 50 fF of wiring, each of their edges drawn in four straight
+pieces. Three benches run tighter than this line: clkgen (edge times to a tenth of a nanosecond) at
+reltol 1e-4 and trtol 7 and chopofs (offsets in microvolts) at reltol 1e-4 and trtol 15, for the
+precision of their figures, and startup at reltol 1e-4 and trtol 7, because at this line a start-up
+from zero supplies in low power stopped at a CLK edge at tt (design note "Clocked transients
+stopping in the simulator", section "One set of options"). A user's start-up deck takes startup's
+line. Save only the nodes that the deck measures: a fast-mode run of 80 us takes about 8 minutes on
+one core, most of it in the 729 npn13G2 units of the core.
 
 ## Use
 

@@ -22,7 +22,9 @@ The divider is a master-slave toggle flip-flop with local non-overlapping clocks
 
 In power-down (ENH low) the clock stays low, so the master is open and the slave holds. Both NANDs force their outputs high, so `data`, `master_in` and `slave_in` are all low, and every node agrees with its own latch. The release of ENH therefore changes no node. The first rising CLKH edge after the release toggles `data`. If ENH rises while CLKH is high, the NAND gives a clean rising clock edge and the flip-flop toggles at once. With `data` low, P1 and Q are held high and P2 low, as in the first circuit.
 
-The phase logic after the flip-flop is unchanged from the first circuit. `phase` feeds a delay cell of two equal RC stages (rppd 0.5 um x 115 um, cap_cmim 8.2 um x 8.2 um) and two gates that open P1 and P2 only when `phase` and its delayed copy agree. Both dead times come from the same cell. Q and QB follow the delayed phase.
+The phase logic after the flip-flop is unchanged from the first circuit. `phase` feeds a delay cell of two equal RC stages (rppd 0.5 um x 60 um, cap_cmim 8.2 um x 8.2 um) and two gates that open P1 and P2 only when `phase` and its delayed copy agree. Both dead times come from the same cell. Q and QB follow the delayed phase.
+
+The divider (M1 to M46) and the two gates after the delay cell (M61 to M68) have ten times the channel length of their first sizes (4 um PMOS, 4.5 um NMOS, 10 um for the keepers), so that a plain CLK edge of 1 to 10 ns no longer switches them inside one simulator step; the delay cell's resistors went from 115 to 60 um to keep the dead time. With them the chopper phases run in a user's deck with a plain PULSE CLK (design note "Clocked transients stopping in the simulator", section "A divider that takes plain clock edges"). They cost about 7 uA more at 2 MHz, and Q now leads P1 and P2 by 3.4 to 4.3 ns. The table below is of the cell of minimum length; with the long devices the 36 runs gave windows of 0.60 to 0.64 ns at tt, 0.85 to 0.88 ns at ss_cold and 0.57 to 0.62 ns at ff_hot, period errors within 0.013 ns and dead times of 13.5 to 16.8 ns (`signoff sim signoff/martemp.toml clkgen --corner C -j 2`, 2026-12-27).
 
 ## Results over the legal CLK
 
