@@ -2,7 +2,8 @@ CLK and EN level shifters with clkgen at ff_hot, mismatch sample 1 of chopofs: a
 * Run from this folder with the kit's .spiceinit beside it (make edge-runaway). Without the probe
 * the run stops with "timestep too small" about 0.6 ns into the first CLK edge at 16 us; with
 * probe.so preloaded it prints the first MOS whose residuals are not finite and the runaway of
-* the iterations before it.
+* the iterations before it. clkgen is the cell of minimum channel length, kept beside this deck;
+* with the present cell (divider and phase gates at ten times L) the run ends.
 .lib cornerMOSlv.lib mos_ff_mismatch
 .lib cornerMOShv.lib mos_ff_mismatch
 .lib cornerRES.lib res_bcs_mismatch
@@ -10,7 +11,7 @@ CLK and EN level shifters with clkgen at ff_hot, mismatch sample 1 of chopofs: a
 .option seed=1 method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 .temp 105
 .include ../../../build/xschem/lvlshift.spice
-.include ../../../build/xschem/clkgen.spice
+.include clkgen_minimum_length.spice
 
 .param vdd=3.6 vddd=1.32 clock_period=4u duty=0.45 clock_start=16u
 

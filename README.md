@@ -267,7 +267,7 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 | `meas/` | slope, ripple and settling measurements that the benches call |
 | `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients with its OSDI probe, `make edge-runaway`, and `hot_operating_point/`, one npn13G2 unit whose direct operating point fails at 105 C, and at 27 C with every terminal at 0 V, `make hot-op`), `faults/` planted-bug patches |
+| `tests/` | pytest for `meas/`; `cases/` inputs (among them `edge_runaway/`, the smallest deck of the stopped transients, on the clkgen of minimum channel length kept beside it, with its OSDI probe, `make edge-runaway`, and `hot_operating_point/`, one npn13G2 unit whose direct operating point fails at 105 C, and at 27 C with every terminal at 0 V, `make hot-op`), `faults/` planted-bug patches |
 | `doc/` | design review, design notes, pictures |
 
 ## Design notes
