@@ -35,13 +35,12 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 * the print step also caps the time step; the clock edges are breakpoints
 .csparam max_step={speed > 0.5 ? 20n : 100n}
 
-* Gear with reltol 1e-4 and truncation-error factor 15, tighter than the transient options of the
-* other clocked benches: at those (reltol 1e-3, trtol 40) the offsets of samples 1 to 5 at tt in
-* fast mode moved by 1.6 to 14.2 uV (design note "Clocked transients stopping in the simulator",
-* section "One set of options"). trtol 15 against ngspice's 7: on five runs (tt nominal in both
-* speeds, ff_hot samples 1 and 2 in fast mode and 2 in low power) the offset moved by 0.02 to
-* 0.36 uV and the run time fell by a fifth to two fifths
-.options method=gear reltol=1e-4 trtol=15
+* the transient options of the clocked benches (reltol 1e-3, trtol 40). Checked once against
+* reltol 1e-4 and trtol 15 at tt in fast mode: samples 1 to 5 moved by 1.6 to 14.2 uV and the row's
+* figure by 12 uV, so a figure near the 60 uV limit is to be confirmed at the tighter set. With a
+* plain 2 ns CLK edge that set took about three times as long a run as this one (design note
+* "Clocked transients stopping in the simulator", section "One set of options")
+.include tran_options.spice
 
 * supplies and logic pins, 1 kohm sources
 vsupply VDD 0 {vdd}

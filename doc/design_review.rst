@@ -255,13 +255,13 @@ Review of release 0.2 in progress
        length and the delay cell's rppd 60 um in place of 115 um, which ends every plain-edge run
        of the small deck and keeps chop_window (design note "Clocked transients stopping in the
        simulator", section "A divider that takes plain clock edges"). Every bench drives CLK as
-       one plain PULSE with no pin load. sensor, ripple and hbtv run at one set of options,
-       ``benches/tran_options.spice``, the first line of the README's section "Simulating martemp
-       in a deck". clkgen and chopofs keep reltol 1e-4 for the precision of their figures, and
+       one plain PULSE with no pin load. sensor, ripple, hbtv and chopofs run at one set of
+       options, ``benches/tran_options.spice``, the first line of the README's section "Simulating
+       martemp in a deck". clkgen keeps reltol 1e-4 for the precision of its edge times, and
        startup keeps reltol 1e-4 and trtol 7, because at the set its low-power runs at tt stopped
        in the CLK shifter's latch (same note, section "One set of options"; ``option-set`` in
        ``signoff/pending``).
-     - sensor, ripple and hbtv at every corner with a plain PULSE CLK; ``option-set`` in
+     - sensor, ripple, hbtv and chopofs at every corner with a plain PULSE CLK; ``option-set`` in
        ``signoff/pending``
    * - R2.2
      - The drawn chopamp gives 198 uV of chopped residual at ff_hot in fast mode: the output

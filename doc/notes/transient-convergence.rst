@@ -703,7 +703,7 @@ chop_window and chop_period, and it is now the cell of the product (``LONG`` in
 ``xschem/clkgen_sch.py``; the
 sections "The loop residual with the divider of long devices" and "One set of options" below say
 why). Its loop residual at ff_hot in fast mode misses its limit (``loop_residual`` in
-``signoff/pending``). It is called the candidate in the runs below, made before it was kept. In it, the divider (M1 to M46: the input NAND, the clock buffers, the
+``signoff/pending``). It is called the candidate in the runs below, made before it was kept, and "present cell" there means the cell of minimum length. In it, the divider (M1 to M46: the input NAND, the clock buffers, the
 non-overlap NORs, the latches, their keepers and the data inverter) and the two NOR gates after the
 delay cell (M61 to M68) have ten times their channel length at the same width (4 um PMOS, 4.5 um
 NMOS, 10 um for the keepers), and the delay cell's rppd resistors are shortened from 115 to 60 um to keep
@@ -856,6 +856,11 @@ signoff/martemp.toml BENCH``, schematic of the undrawn cells, extracted ptat and
   as with the present cell.
 * ripple at ff_hot in fast mode: all 10 runs ended at the transient fixture's options, worst
   0.0698 mV (``signoff sim signoff/martemp.toml ripple --corner ff_hot``, fast mode, 2026-12-27).
+* hbtv at the three corners with a plain 2 ns CLK at the transient fixture's options: every run
+  ended, 0.624, 0.734 and 0.495 V at tt, ss_cold and ff_hot (``signoff sim signoff/martemp.toml
+  hbtv``, 2026-12-27).
+* chopofs at ss_cold in fast mode: all 20 runs ended, 167.8 uV against 165.3 uV with the minimum-length
+  cell (``signoff sim signoff/martemp.toml chopofs --corner ss_cold``, 2026-12-27).
 
 The loop residual with the divider of long devices
 --------------------------------------------------
@@ -921,7 +926,7 @@ With the candidate clkgen every clocked bench was tried at one set, the transien
 fixture includes and the README's section "Simulating martemp in a deck" gives users. The CLK of
 every bench is one plain PULSE with no pin wiring.
 
-* sensor, ripple and hbtv run at that set.
+* sensor, ripple, hbtv and chopofs run at that set.
 * clkgen (chop_window): at the set, the window read 6.7 ns at tt in fast mode against 0.64 ns at
   reltol 1e-4, and the period error 2.65 ns: with edges of 1 ns the step the truncation error
   allows at trtol 40 is longer than the window it has to resolve. reltol 1e-3 at trtol 7 read
@@ -929,10 +934,16 @@ every bench is one plain PULSE with no pin wiring.
   node ``clk``); a step cap of 0.25 ns at trtol 40 read 0.643 ns in 49 s against 37 s at reltol
   1e-4. The bench keeps reltol 1e-4 at ngspice's trtol 7, with which its 36 runs ended and met
   chop_window at every corner (section above).
-* chopofs (chop_offset): at the set all 20 runs at tt in fast mode ended and gave 164.25 uV, but
-  samples 1 to 5 read 32.23, 73.30, 42.79, 11.46 and 56.77 uV against 33.79, 77.03, 52.13, 25.71
-  and 64.03 uV at reltol 1e-4 and trtol 15, up to 14.2 uV apart on a limit of 60 uV, so the bench
-  keeps reltol 1e-4 and trtol 15.
+* chopofs (chop_offset): at the set all 20 runs at tt in fast mode ended and gave 164.25 uV
+  against 176.23 uV at reltol 1e-4 and trtol 15; samples 1 to 5 read 32.23, 73.30, 42.79, 11.46
+  and 56.77 uV against 33.79, 77.03, 52.13, 25.71 and 64.03 uV, up to 14.2 uV apart on a limit of
+  60 uV. With the plain 2 ns CLK edge in place of four pieces, the tighter set became costly: sample
+  1 at tt in fast mode took 95 s at the set, 292 s at reltol 1e-4 and trtol 15 with the cell of
+  minimum length, and more than 7 minutes with the divider of long devices (single runs on a machine
+  whose host took 20 to 40 % of its time). In a clean-clone CI run of ca5050d, stopped after its chopofs
+  runs had shown the cost, the first 38 runs took 79.5 core-minutes, about 250 for the bench's 120,
+  so it runs at the set, and a figure near the limit is to be confirmed at the tighter
+  set.
 * startup, read after the wake-up limits as design review R2.5 asks (four chopper periods from
   40 us or 400 us after the ramp), in low power (``signoff sim signoff/martemp.toml startup
   --at speed=0``, 2026-12-27, on a machine running eight to ten simulations):

@@ -205,7 +205,7 @@ in the state that its first rising CLK edge after EN leaves.
     .options method=gear reltol=1e-3 trtol=40 itl4=100 klu rshunt=1e12 cshunt=1e-15
 
 These are the transient options of the sensor bench, `benches/sensor.sp`, which wakes the sensor
-from power-down by EN with CLK running at every corner, and of the ripple and hbtv benches
+from power-down by EN with CLK running at every corner, and of the ripple, hbtv and chopofs benches
 (`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt). Include the kit's
 corner libraries, `spice/cells.spice` (the leaf netlists that `make netlists` writes) and
 `spice/martemp.spice`, and drive CLK as a plain pulse through the imager's source resistance, with
@@ -217,10 +217,11 @@ no wiring capacitance needed on the pin:
 
 The sensor bench drives CLK this way (1 ns edges at 60 % in fast mode, 10 ns at 40 % in low power)
 and EN and SPEED through 1 kohm with 50 fF of wiring, each of their edges drawn in four straight
-pieces. Three benches run tighter than this line: clkgen (edge times to a tenth of a nanosecond) at
-reltol 1e-4 and trtol 7 and chopofs (offsets in microvolts) at reltol 1e-4 and trtol 15, for the
-precision of their figures, and startup at reltol 1e-4 and trtol 7, because at this line a start-up
-from zero supplies in low power stopped at a CLK edge at tt (design note "Clocked transients
+pieces. Two benches run tighter than this line: clkgen (edge times to a tenth of a nanosecond) at
+reltol 1e-4 and trtol 7, for the precision of its figures, and startup at reltol 1e-4 and trtol 7,
+because at this line a start-up from zero supplies in low power stopped at a CLK edge at tt. chopofs
+runs at this line; its offsets lay within 14.2 uV of reltol 1e-4 and trtol 15 on the samples
+compared (design note "Clocked transients
 stopping in the simulator", section "One set of options"). A user's start-up deck takes startup's
 line. Save only the nodes that the deck measures: a fast-mode run of 80 us takes about 8 minutes on
 one core, most of it in the 729 npn13G2 units of the core.
