@@ -939,7 +939,7 @@ every bench is one plain PULSE with no pin wiring.
   and 56.77 uV against 33.79, 77.03, 52.13, 25.71 and 64.03 uV, up to 14.2 uV apart on a limit of
   60 uV. With the plain 2 ns CLK edge in place of four pieces, the tighter set became costly: sample
   1 at tt in fast mode took 95 s at the set, 292 s at reltol 1e-4 and trtol 15 with the cell of
-  minimum length, and more than 7 minutes with the divider of long devices (single runs on a machine
+  minimum length, and more than 6 minutes, unfinished, with the divider of long devices (single runs on a machine
   whose host took 20 to 40 % of its time). In a clean-clone CI run of ca5050d, stopped after its chopofs
   runs had shown the cost, the first 38 runs took 79.5 core-minutes, about 250 for the bench's 120,
   so it runs at the set, and a figure near the limit is to be confirmed at the tighter
