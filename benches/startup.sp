@@ -23,11 +23,14 @@ martemp start-up from zero state: supplies and EN ramp together, fast and slow
 .param ten=1n
 .param tedge={tramp}
 
-* Gear with reltol 1e-4 and ngspice's own truncation-error factor 7, tighter than the transient
-* options of the sensor: at those (reltol 1e-3, trtol 40) the low-power runs at tt stopped at CLK
-* edges after the loop had woken, the CLK shifter's latch running away first (design note "Clocked
-* transients stopping in the simulator", section "One set of options"); with these every run ends
+* Low power: gear with reltol 1e-4 and ngspice's own truncation-error factor 7, tighter than the
+* transient options of the sensor: at those (reltol 1e-3, trtol 40) the low-power runs at tt stopped
+* at CLK edges after the loop had woken, the CLK shifter's latch running away first (design note
+* "Clocked transients stopping in the simulator", section "One set of options"); with these every
+* run ends. Fast mode runs at the transient options (set again in the control block below): its
+* runs there ended, and at the tighter set a fast-mode run took longer than a low-power one
 .options method=gear reltol=1e-4 trtol=7
+.csparam fast={speed}
 
 .control
 save v(vout) v(xdut.xcore.p1)
@@ -35,6 +38,9 @@ let tk = $temp + 273.15
 foreach ramp 1u 20u
   alterparam tramp = $ramp
   reset
+  if fast > 0.5
+    option reltol=1e-3 trtol=40
+  end
   let tstop = $ramp + tsettle
   let tfrom = tstop - 4 * tchop
   tran $&tstep $&tstop uic

@@ -157,11 +157,12 @@ Review of the first circuit
        load (R2.1). EN and SPEED edges are still four pieces into 50 fF of wiring. The
        self-heating of the units is off (under 50 nW a unit) (design note "Clocked transients
        stopping in the simulator", with its smallest deck and probe, ``make edge-runaway``).
-     - Every configuration's whole run. startup runs at reltol 1e-4 and ngspice's own trtol 7,
-       with which every startup run ends (at the transient options of the sensor its low-power
-       runs at tt stopped in the CLK shifter's latch). The dc benches take their states from a
-       held-phase transient (R2.3), and ripple starts from its own held-phase transients; runs
-       that still stop would be listed under ``run-stops`` in ``signoff/pending``
+     - Every configuration's whole run: in the clean-clone CI run of fe67115 every run ended but
+       the three fast-mode startup runs at reltol 1e-4 and trtol 7, which passed their 60-minute
+       time-out and now run at the transient option set. startup in low power runs at reltol 1e-4
+       and trtol 7 (at the set its runs at tt stopped in the CLK shifter's latch). The dc benches
+       take their states from a held-phase transient (R2.3), and ripple starts from its own
+       held-phase transients; ``run-stops`` in ``signoff/pending`` holds what is open
    * - FC3
      - The chopped residual was a constant of the circuit (-252 uV at tt, fast).
      - Blocks chop_offset
@@ -257,9 +258,9 @@ Review of release 0.2 in progress
        simulator", section "A divider that takes plain clock edges"). Every bench drives CLK as
        one plain PULSE with no pin load. sensor, ripple, hbtv and chopofs run at one set of
        options, ``benches/tran_options.spice``, the first line of the README's section "Simulating
-       martemp in a deck". clkgen keeps reltol 1e-4 for the precision of its edge times, and
-       startup keeps reltol 1e-4 and trtol 7, because at the set its low-power runs at tt stopped
-       in the CLK shifter's latch (same note, section "One set of options"; ``option-set`` in
+       martemp in a deck", and so does startup in fast mode. clkgen keeps reltol 1e-4 for the
+       precision of its edge times, and startup in low power keeps reltol 1e-4 and trtol 7,
+       because at the set its low-power runs at tt stopped in the CLK shifter's latch (same note, section "One set of options"; ``option-set`` in
        ``signoff/pending``).
      - sensor, ripple, hbtv and chopofs at every corner with a plain PULSE CLK; ``option-set`` in
        ``signoff/pending``
@@ -295,7 +296,7 @@ Review of release 0.2 in progress
      - Blocks wake_fast and startup
      - Not built in this release. Read after the wake-up limit, one low-power startup run with
        its two ramps took 63.5 minutes at tt (ratio 0.997) at reltol 1e-4 and trtol 7, the tt
-       runs stopped at the sensor's options, and reltol 1e-3 with trtol 7 took about 26 minutes
+       low-power runs stopped at the sensor's options, and reltol 1e-3 with trtol 7 took about 26 minutes
        a ramp (design note "Clocked transients stopping in the simulator", section "One set of
        options"), so startup still reads 150 us after the ramp (``startup-read`` in
        ``signoff/pending``). The preset of PG and the Miller capacitor (FC6)

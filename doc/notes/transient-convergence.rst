@@ -943,7 +943,9 @@ every bench is one plain PULSE with no pin wiring.
   whose host took 20 to 40 % of its time). In a clean-clone CI run of ca5050d, stopped after its chopofs
   runs had shown the cost, the first 38 runs took 79.5 core-minutes, about 250 for the bench's 120,
   so it runs at the set, and a figure near the limit is to be confirmed at the tighter
-  set.
+  set. In the clean-clone CI run of fe67115 all 120 runs ended at the set, in 93.2 core-minutes on
+  the throttled machine: 222.7 uV at ff_hot, 164.3 uV at tt and ss_cold in fast mode, 75.4 to
+  128.6 uV in low power (tt in low power: 84.7 uV at reltol 1e-4 and trtol 15).
 * startup, read after the wake-up limits as design review R2.5 asks (four chopper periods from
   40 us or 400 us after the ramp), in low power (``signoff sim signoff/martemp.toml startup
   --at speed=0``, 2026-12-27, on a machine running eight to ten simulations):
@@ -978,6 +980,14 @@ every bench is one plain PULSE with no pin wiring.
   133.707 us, a CLK falling edge, on the CLK shifter's latch node (the drain of its M12 at -4.9 V),
   then its output CLKHB at -36 V and clkgen's master NOR stack (M9, M10) at 47 V at the next rising
   edge, 136.12 us; ngspice then named a core unit. The divider of long devices no longer runs away
-  first, but the CLK shifter's latch still can in a low-power start-up from zero supplies. startup therefore keeps gear, reltol 1e-4 and
-  trtol 7, with which every run ends, and reads the ratio 30 us and 150 us after the ramp as before
-  (``startup-read`` in ``signoff/pending``); a run that the simulator stops prints no ratio.
+  first, but the CLK shifter's latch still can in a low-power start-up from zero supplies. startup
+  therefore keeps gear, reltol 1e-4 and trtol 7 in low power, with which every low-power run ended
+  in the clean-clone CI run of fe67115 (about 47 minutes a run), and reads the ratio 30 us and
+  150 us after the ramp as before (``startup-read`` in ``signoff/pending``); a run that the
+  simulator stops prints no ratio. In that CI run the three fast-mode runs at reltol 1e-4 and
+  trtol 7 did not end within their 60-minute time-out, with plain 2 ns CLK edges at 2 MHz and the
+  divider of long devices. Fast mode now runs at the set, which the control block sets again after
+  each ``reset``: its six ramps ended in about 10 minutes a run and gave 1.0034 and 0.9844 at tt,
+  0.9866 and 0.9540 at ss_cold, 1.0042 and 1.0001 at ff_hot (``signoff sim signoff/martemp.toml
+  startup --at speed=1``, 2026-12-27), against 1.0038, 0.9844, 0.9881, 0.956, 1.0043 and 1.0002 at
+  reltol 1e-4 and trtol 7.
