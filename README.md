@@ -212,8 +212,8 @@ in the state that its first rising CLK edge after EN leaves.
     .options method=gear reltol=1e-3 trtol=40 itl4=100 klu rshunt=1e12 cshunt=1e-15
 
 These are the transient options of the sensor bench, `benches/sensor.sp`, which wakes the sensor
-from power-down by EN with CLK running at every corner, of the ripple, hbtv and chopofs benches and of startup in fast mode
-(`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt). Include the kit's
+from power-down by EN with CLK running at every corner, of the ripple, hbtv and chopofs benches and
+of startup in fast mode (`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt). Include the kit's
 corner libraries, `spice/cells.spice` (the leaf netlists that `make netlists` writes) and
 `spice/martemp.spice`, and drive CLK as a plain pulse through the imager's source resistance, with
 no wiring capacitance needed on the pin:
