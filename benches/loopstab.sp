@@ -1,4 +1,4 @@
-martemp ptat loop stability: middlebrook voltage injection between amplifier output and mirror gate, chopper frozen
+martemp ptat loop stability: middlebrook voltage and current injection between amplifier output and mirror gate, chopper frozen
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -14,7 +14,12 @@ martemp ptat loop stability: middlebrook voltage injection between amplifier out
 vdd VDD 0 {vdd}
 vtrack TRACK 0 {vdd}
 xdut VDD 0 ENH ENHB FASTH FASTHB P1 P1B P2 P2B Q QB VOUT PGA PG VOUT martemp_analog
-vinj PG PGA dc 0 ac 1
+
+* loop break: vsense carries the current into the amplifier output, vinj the current into the mirror
+* gates; one ac run injects vinj's voltage, the other iinj's current
+vsense BREAK PGA dc 0
+vinj PG BREAK dc 0 ac 1
+iinj 0 BREAK dc 0 ac 0
 xadc VDD 0 VOUT TRACK adc_load
 
 .control
@@ -24,7 +29,7 @@ reset
 set temp = $t
 
 * held-phase transient from the node guesses, as in terr
-save v(vout) v(xdut.vb) v(xdut.vam) v(pga) v(pg)
+save v(vout) v(xdut.vb) v(xdut.vam) v(pga) v(pg) vsense#branch vinj#branch
 let hold = const.hold
 let end1 = hold
 let rise = hold + 1u
@@ -72,7 +77,18 @@ else
       echo "error: the ac analysis is not at the settled state, its VOUT is $&op_shift_uv uV away"
     else
       ac dec 20 1 100meg
-      let loop = -v(pga) / v(pg)
+      let tv = -v(pga) / v(pg)
+      set voltage_plot = $curplot
+      alter vinj acmag = 0
+      alter iinj acmag = 1
+      ac dec 20 1 100meg
+      let ti = -i(vsense) / i(vinj)
+
+      * the two ratios combined give the loop gain whatever the impedances on either side of the
+      * break; the voltage ratio alone overstates the margin here, because near the crossover the
+      * amplifier's output impedance is about half that of the mirror gates it drives
+      let tv = {$voltage_plot}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
       let gain_db = db(loop)
       let phase_deg = 180 / pi * cph(loop)
       * "gt", not ">": in a let command ngspice reads "> 0" as output sent to a file named 0

@@ -195,11 +195,16 @@ proc row {row kind base strips {well VDD}} {
 set shielded_rows {output_chopper input_chopper_n input_chopper_p}
 set column_bottom 10.0
 set base $column_bottom
-set base [row m5 n $base {
+
+# M5 in two rows of the 9.7 um units whose VGS sets NO against ND; wider units sat 2.7 mV lower
+set base [row m5_lower n $base {
+    {{NO NO NO NO} {OUT S5 OUT S5 OUT} 9.7 30}
+}]
+set base [row m5_upper n $base {
     {{NO NO NO NO} {OUT S5 OUT S5 OUT} 9.7 30}
 }]
 set base [row enable n $base {
-    {{ENH ENH ENH} {SL VSS S5 VSS} 10 0.45}
+    {{ENH ENH ENH ENH ENH} {SL VSS S5 VSS S5 VSS} 10 0.45}
 }]
 
 # loads in two rows crossed over (ML1 ML2 / ML2 ML1), each unit 5u/30u. No end dummies: a dummy
@@ -258,10 +263,10 @@ well $well_bottom $base
 set base [expr {$base + 1.2}]
 set well_bottom $base
 
-# tail (4 units) and second-stage load (8 units) interleaved on PB, VDD dummies at the ends;
+# tail (4 units) and second-stage load (16 units) interleaved on PB, VDD dummies at the ends;
 # then the power-down switches MPND, MPNO and MPO
 set base [row tail p $base {
-    {{VDD PB PB PB PB PB PB PB PB PB PB PB PB VDD} {VDD VDD OUT VDD T VDD OUT VDD OUT VDD T VDD OUT VDD VDD} 2 4}
+    {{VDD PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB PB VDD} {VDD VDD OUT VDD OUT VDD T VDD OUT VDD OUT VDD OUT VDD OUT VDD T VDD OUT VDD OUT VDD VDD} 2 4}
     {ENH {VDD ND} 1 0.4}
     {ENH {VDD NO} 1 0.4}
     {ENH {VDD OUT} 1 0.4}

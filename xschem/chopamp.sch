@@ -148,20 +148,20 @@ N 660 570 660 540 {lab=SL}
 N 660 630 660 800 {lab=VSS}
 T {300 um2 loads, each on its own drain,
 so their mismatch is chopped too} 420 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -400 0 0 {name=M6 w=2u l=4u m=8 ng=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -400 0 0 {name=M6 w=2u l=4u m=16 ng=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -400 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 1200 -400 0 1 {name=l32 lab=VDD}
 N 1200 -430 1200 -500 {lab=VDD}
 N 1200 -370 1200 430 {lab=OUT}
 N 1200 100 1600 100 {lab=OUT}
 T {second-stage load,
-6 uA fast} 1290 -470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 460 0 0 {name=M5 w=38.8u l=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+12 uA fast} 1290 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 460 0 0 {name=M5 w=9.7u l=30u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 460 0 1 {name=l33 lab=VSS}
 N 980 -180 980 460 {lab=NO}
 N 980 460 1160 460 {lab=NO}
 N 1200 490 1200 570 {lab=S5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 600 0 0 {name=M5EN w=20u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 600 0 0 {name=M5EN w=40u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 600 0 0 {name=l34 lab=ENH}
 C {lab_pin.sym} 1200 600 0 1 {name=l35 lab=VSS}
 N 1200 630 1200 800 {lab=VSS}
@@ -169,10 +169,12 @@ T {built like the loads, so V(NO)
 equals V(ND): the output chopper
 moves the drains between the two,
 and any difference pumps charge
-into NO. 3 % narrower than four
+into NO. 3 % narrower than eight
 loads because its drain sits
-1.3 V higher} 1290 330 0 0 0.3 0.3 {}
-T {twice MLEN: same
+1.3 V higher. Its gm against
+the 14,400 um2 of mirror gate
+on PG sets the second pole} 1290 330 0 0 0.3 0.3 {}
+T {four MLEN: same
 source drop} 1290 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1030 -80 1 0 {name=CC model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1130 -80 1 0 {name=RZ w=0.5u l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -180,7 +182,7 @@ N 980 -80 1000 -80 {lab=NO}
 N 1060 -80 1100 -80 {lab=CZ}
 N 1160 -80 1200 -80 {lab=OUT}
 T {7 pF and 25 kohm: loop
-crossover near 80 kHz fast} 1000 -170 0 0 0.3 0.3 {}
+crossover near 50 kHz fast} 1000 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 300 0 0 {name=MPND w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 300 0 0 {name=l36 lab=ENH}
 C {lab_pin.sym} 900 300 0 1 {name=l37 lab=VDD}
