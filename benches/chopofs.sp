@@ -35,12 +35,11 @@ chopamp input offset behind its own lvlshift, clkgen and bias, chopper frozen an
 * the print step also caps the time step; the clock edges are breakpoints
 .csparam max_step={speed > 0.5 ? 20n : 100n}
 
-* the transient options of the clocked benches (reltol 1e-3, trtol 40). Checked once against
-* reltol 1e-4 and trtol 15 at tt in fast mode: samples 1 to 5 moved by 1.6 to 14.2 uV and the row's
-* figure by 12 uV, so a figure near the 60 uV limit is to be confirmed at the tighter set. With a
-* plain 2 ns CLK edge that set took about three times as long a run as this one (design note
-* "Clocked transients stopping in the simulator", section "One set of options")
+* the clocked benches' options at reltol 5e-4: at 1e-3 one run in 120 stopped with "timestep too
+* small", and which one moved with the circuit, the solver and trtol (design note "Clocked
+* transients stopping in the simulator", section "One set of options")
 .include tran_options.spice
+.options reltol=5e-4
 
 * supplies and logic pins, 1 kohm sources
 vsupply VDD 0 {vdd}

@@ -926,7 +926,8 @@ With the candidate clkgen every clocked bench was tried at one set, the transien
 fixture includes and the README's section "Simulating martemp in a deck" gives users. The CLK of
 every bench is one plain PULSE with no pin wiring.
 
-* sensor, ripple, hbtv and chopofs run at that set.
+* sensor, ripple and hbtv run at that set. chopofs ran at it until one of its runs stopped there
+  (chopofs item below) and now runs at reltol 5e-4.
 * clkgen (chop_window): at the set, the window read 6.7 ns at tt in fast mode against 0.64 ns at
   reltol 1e-4, and the period error 2.65 ns: with edges of 1 ns the step the truncation error
   allows at trtol 40 is longer than the window it has to resolve. reltol 1e-3 at trtol 7 read
@@ -945,7 +946,16 @@ every bench is one plain PULSE with no pin wiring.
   so it runs at the set, and a figure near the limit is to be confirmed at the tighter
   set. In the clean-clone CI run of fe67115 all 120 runs ended at the set, in 93.2 core-minutes on
   the throttled machine: 222.7 uV at ff_hot, 164.3 uV at tt and ss_cold in fast mode, 75.4 to
-  128.6 uV in low power (tt in low power: 84.7 uV at reltol 1e-4 and trtol 15).
+  128.6 uV in low power (tt in low power: 84.7 uV at reltol 1e-4 and trtol 15). With chopamp's
+  second stage doubled (design note "Loop phase margin read from a voltage ratio"), one run of the
+  clean-clone CI run of d4f16dc stopped at the set: tt in fast mode, sample 17, at 16.6 us with
+  "timestep too small" and every node of the bias block at NaN (the OSDI probe of ``make
+  edge-runaway``, run on that deck, showed runaways in the CLK shifter and clkgen at 10 us before
+  it). Over the 120 runs (``signoff sim signoff/martemp.toml chopofs --corner tt,ss_cold,ff_hot``,
+  2026-12-28), Sparse in place of KLU ended sample 17 but stopped tt in low power, sample 9, at
+  20.0 us; trtol 20 stopped ss_cold in fast mode, sample 9, at 23.6 us; reltol 5e-4 ended all 120,
+  in 81.4 core-minutes against 60.9 at the set, and gave 260.2 uV at ff_hot in fast mode against
+  246.0 uV at the set. chopofs runs at reltol 5e-4.
 * startup, read after the wake-up limits as design review R2.5 asks (four chopper periods from
   40 us or 400 us after the ramp), in low power (``signoff sim signoff/martemp.toml startup
   --at speed=0``, 2026-12-27, on a machine running eight to ten simulations):
