@@ -120,3 +120,16 @@ hot-op:
 coupling: build/layout/chopamp.gds
 	signoff extract signoff/chopamp.toml chopamp
 	$(PYTHON_EXE) layout/coupling.py build/extracted/chopamp.spice
+
+# the chopamp pictures of the README: xschem's SVG of the schematic and KLayout's view of the built
+# GDS, reduced to 64 colours (needs rsvg-convert and pngquant)
+.PHONY: pictures
+pictures: build/layout/chopamp.gds
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--svg --plotfile $(CURDIR)/build/pictures/chopamp_schematic.svg xschem/chopamp.sch
+	rsvg-convert -w 1400 -b white build/pictures/chopamp_schematic.svg -o build/pictures/chopamp_schematic.png
+	$(PYTHON_EXE) layout/picture.py build/layout/chopamp.gds \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/pictures/chopamp_layout.png 700
+	pngquant --force --output doc/img/chopamp_schematic.png 64 build/pictures/chopamp_schematic.png
+	pngquant --force --output doc/img/chopamp_layout.png 64 build/pictures/chopamp_layout.png

@@ -356,3 +356,9 @@ Review of release 0.2 in progress
      - ``make run`` depends on the netlists, the layout and the extraction, and runs the sensor
        bench at tt in both speeds.
      - ``make run`` on a fresh clone
+   * - R2.13
+     - Voltage injection alone read 63.7 deg; the loop had 37.4 deg (ff_hot, fast).
+     - Blocks loop_pm
+     - Both injections combined; second stage doubled, 12 uA fast (design note "Loop phase
+       margin read from a voltage ratio").
+     - loopstab at every corner

@@ -32,8 +32,8 @@ transistors in one column on the right, and a bus of Metal3 spines between them.
      - x 128.3 to 150.7
      - 23 Metal3 spines at 1 um pitch, one for each net
    * - transistor column
-     - x 152.0 to 280.0, y 9.5 to 140.3
-     - ten rows of sg13_hv MOS in one ThickGateOx region
+     - x 152.0 to 280.0, y 9.5 to 155.2
+     - eleven rows of sg13_hv MOS in one ThickGateOx region
 
 The rows of the transistor column, bottom up:
 
@@ -45,37 +45,37 @@ The rows of the transistor column, bottom up:
      - x of the devices (um)
      - contents
    * - M5
-     - 10.0 to 24.9
+     - 10.0 to 39.8
      - 154.6 to 277.4
-     - M5 as four 9.7u/30u units
+     - M5 as eight 9.7u/30u units in two rows
    * - enable
-     - 24.9 to 40.9
-     - 214.2 to 217.8
-     - MLEN (10u/0.45u) and M5EN as two 10u/0.45u units
+     - 39.8 to 55.8
+     - 213.2 to 218.8
+     - MLEN (10u/0.45u) and M5EN as four 10u/0.45u units
    * - loads
-     - 40.9 to 62.9
+     - 55.8 to 77.8
      - 185.2 to 246.8
      - ML1 and ML2 as 5u/30u units in two rows
    * - output chopper
-     - 62.9 to 72.3
+     - 77.8 to 87.2
      - 208.6 to 223.4
      - SO1, SO3, SO4 and SO2 (1u/0.45u)
    * - input chopper, NMOS
-     - 72.3 to 81.7
+     - 87.2 to 96.6
      - 208.6 to 223.4
      - SIN1, SIN3, SIN4 and SIN2 (1u/0.45u)
    * - input chopper, PMOS
-     - 83.2 to 92.6
+     - 98.1 to 107.5
      - 208.7 to 223.3
      - SIP1, SIP3, SIP4 and SIP2 (1u/0.4u), NWell on VDD
    * - pair
-     - 93.8 to 127.4
+     - 108.7 to 142.3
      - 200.2 to 231.8
      - M1 and M2 as 10u/15u units in two rows, NWell on T
    * - tail
-     - 128.6 to 139.8
-     - 177.0 to 255.0
-     - MT and M6 as twelve 2u/4u units, two dummies, then MPND, MPNO and MPO (1u/0.4u), NWell on VDD
+     - 143.5 to 154.7
+     - 158.6 to 273.4
+     - MT and M6 as twenty 2u/4u units, two dummies, then MPND, MPNO and MPO (1u/0.4u), NWell on VDD
 
 Rows and routing
 ----------------
@@ -110,10 +110,12 @@ it takes at every clock edge into a residual offset of about 1 mV.
 The loads ML1 and ML2 are drawn in the same way, with 5u/30u units on the shared SL diffusion, their
 gates on ND and no dummies.
 
-The tail row interleaves MT and M6 on PB. Its drain columns are OUT, T, OUT, OUT, T and OUT, each
-shared by the two units beside it, so the four MT units sit symmetric about the centre of the
-strip. A dummy with every terminal on VDD closes each end. M5 has its four units on alternating OUT
-and S5 columns.
+The tail row interleaves MT and M6 on PB. Its drain columns are OUT, OUT, T, OUT, OUT, OUT, OUT, T,
+OUT and OUT, each shared by the two units beside it, so the four MT units sit symmetric about the
+centre of the strip. A dummy with every terminal on VDD closes each end. M5 has its eight units in
+two rows of four, on alternating OUT and S5 columns. They keep the 9.7 um width of the loads' VGS
+match (design note "Output chopper between unequal drain levels"): four units of 19.4 um at the
+same current density put NO 2.7 mV below ND.
 
 Each chopper row holds four identical single-gate switches, 3 um apart and all in the same
 orientation, with the input (or drain) side on the left. The switches of a pair, driven by the same
@@ -136,11 +138,12 @@ The extraction gives the nets of each pair nearly the same wiring capacitance:
    * - D1, D2
      - 98.1, 102.5
    * - INP, INN
-     - 106.8, 93.0
+     - 107.4, 93.1
    * - NO, ND
-     - 253.7, 157.5
+     - 402.2, 161.9
 
-NO also carries CC's bottom plate and its Metal4 line, which ND has no counterpart for.
+NO also carries CC's bottom plate and its Metal4 line, and its tracks to the two M5 rows, which ND
+has no counterpart for.
 
 Clock coupling
 --------------
@@ -193,7 +196,8 @@ ND       0.047  0.046  0.053  0.053  0.078  0.086
 =======  =====  =====  =====  =====  =====  =====
 
 Every difference within a pair is now below 0.04 fF. OUT couples 0.23 fF to each of G1 and G2 and
-0.12 fF to INN.
+0.12 fF to INN. ``make coupling`` on the drawing with the doubled second stage (commit d4f16dc)
+prints the same table to the last digit.
 
 ``signoff sim signoff/chopamp.toml chopofs --corner ff_hot --samples 8 --at speed=1 -j 3`` gives
 the chopped residual below in uV (offset_uv of each run). The layout column is the run on 01cb6e5, and
@@ -265,8 +269,8 @@ Extraction
 ----------
 
 ``signoff extract signoff/chopamp.toml chopamp`` writes ``build/extracted/chopamp.spice``, which
-the LVS matches. It holds 25 sg13_hv_pmos (the two tail dummies among them), 19 sg13_hv_nmos, five
-cap_cmim (four 58u x 58u and one 68u x 68u), one rppd and 1,173 fF of wiring capacitance. The
+the LVS matches. It holds 33 sg13_hv_pmos (the two tail dummies among them), 25 sg13_hv_nmos, five
+cap_cmim (four 58u x 58u and one 68u x 68u), one rppd and 1,385 fF of wiring capacitance. The
 dummies have every terminal on VDD, so they carry no current in a simulation.
 
 Checks

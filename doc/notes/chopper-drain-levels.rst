@@ -41,9 +41,10 @@ three corners, against +10.8 mV (fast) and +14.2 mV (low power) at tt before. It
 M5EN is twice as wide as MLEN (20 um) so that both sources sit equally high above VSS. The input
 pair and the loads keep their 300 um2.
 
-M5 adds about 1100 um2 of gate to NO. ``signoff sim signoff/martemp.toml loopstab`` on the fixed
-schematic gives a phase margin of 79.9 to 93.4 deg over the three corners and both speeds, against
-a worst case of 66.0 deg for the first circuit.
+M5 adds about 1100 um2 of gate to NO. For the loop's phase margin the second stage was later
+doubled at the same current density (M5 as eight 9.7u/30u units at 12 uA, M5EN 40 um), which keeps
+V(NO) - V(ND) as it is here (design note "Loop phase margin read from a voltage ratio"). The margins
+that loopstab gave for this fix came from the voltage ratio alone, which overstates them.
 
 Runs
 ----

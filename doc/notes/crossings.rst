@@ -21,9 +21,10 @@ runs stopped with "timestep too small":
 - ff, 3.0 V, 105 C: the low-power run at 40 % duty and the fast run at 60 % duty, in Q1 as well.
 
 Worst figures of the rows that were met: slope 5.017 mV/K (ff MOS with wcs passives, low power),
-loop_pm 59.2 deg (ff, 3.0 V, 105 C, fast), buffer_pm 67.2 deg (ss with bcs passives, low power),
-supply_shift 0.0098 C, chop_window 0.56 ns, chop_offset of the nominal circuit -22.5 uV (ff,
-3.0 V, 105 C, fast); the two function runs that ended gave 0.26 and 0.47 C.
+loop_pm 59.2 deg (ff, 3.0 V, 105 C, fast, from the voltage ratio alone that loopstab then took),
+buffer_pm 67.2 deg (ss with bcs passives, low power), supply_shift 0.0098 C, chop_window 0.56 ns,
+chop_offset of the nominal circuit -22.5 uV (ff, 3.0 V, 105 C, fast); the two function runs that
+ended gave 0.26 and 0.47 C.
 
 Mending
 -------
@@ -47,6 +48,6 @@ Second run
 on 8 cores, 125 core-minutes): SIGNOFF PASS, every run ended and every row met; the table in
 ``doc/crossings-table.md`` is this run's. The function rows gave 0.057 to 0.444 C (worst ff,
 3.0 V, 105 C, low power, both CLK waveforms). loop_pm is 59.0 deg at its worst (ff, 3.0 V, 105 C,
-fast) and supply_shift -0.072 C (ss, 3.0 V, -40 C, low power, 0.00045 C in the first run). The two
+fast), from the voltage ratio alone and supply_shift -0.072 C (ss, 3.0 V, -40 C, low power, 0.00045 C in the first run). The two
 function cases that needed trtol 1 (ff, 3.0 V, 105 C, 10 ns edges) are not rows of the project's
 configuration, whose CI is already over its budget; they are listed in ``signoff/pending``.

@@ -89,7 +89,8 @@ Faults of the bench and of the simulation were found.
 * **The small-signal analysis repeats the transient op.** ac and noise run ngspice's operating
   point again with the ``optran`` settings in force. In a trial of loopstab at tt in fast mode
   whose ac ran after a 50 us transient op, loop_pm read 67.0 deg against 74.9 deg at the checked
-  state, with the checked ``op`` itself within 0.05 uV. The benches keep one setting for both.
+  state, with the checked ``op`` itself within 0.05 uV (both from the voltage ratio alone, which
+  loopstab then took). The benches keep one setting for both.
 * **ngspice's transient op from power-up stops in low power.** With Newton off, the op of the
   noise bench at tt (a transient of 6 ms from all nodes at 0 V, phase 1 held) stopped with
   "timestep too small".
@@ -415,7 +416,7 @@ runs printed its error, and every run of the other benches printed its figures.
      - within 0.25 C
      - 0.00005 to 0.0128 C
      - 0.0128 C (ff_hot, fast)
-   * - loop_pm
+   * - loop_pm (voltage ratio alone, since replaced)
      - 45 deg or more
      - 63.7 to 84.4 deg
      - 63.7 deg (ff_hot, fast)
@@ -461,7 +462,8 @@ in both speeds. On 8 terr samples at ff_hot, 105 C, 300 us and 1 ms gave the sam
 and at tt, 105 C the settled transient gives VOUT within 5 nV of the point that source stepping
 converged to. At ff_hot in fast mode the 10 us state had given 81.3 deg for loop_pm and 81.6 deg
 for buffer_pm (CI run of 75392ec), where the settled state gives 76.6 and 84.2 deg
-(``signoff sim`` after the change).
+(``signoff sim`` after the change). These loop_pm figures came from the voltage ratio alone; the
+design note "Loop phase margin read from a voltage ratio" gives the loop's margin.
 
 psr solved both phases at 3.0 V and then at 3.6 V in one sweep of both sources. At ss_cold in fast
 mode its first point then failed in every method, and the fallback transient stopped with "timestep

@@ -62,5 +62,7 @@ of 1.34 K with every library at once is larger than the root sum of squares of t
 which is within what 30 samples can draw.
 
 The larger gates load PG with about 14,000 um2 of gate. With the amplifier of the first circuit,
-the loop's crossover at tt in fast mode fell from 65 kHz to 44 kHz and its phase margin from 70 to
-57 deg, and the phase margin at ff_hot in fast mode is 50 deg (loopstab at every corner).
+the loop's crossover at tt in fast mode fell from 65 kHz to 44 kHz. The phase margins that loopstab
+gave then (70 to 57 deg at tt, 50 deg at ff_hot in fast mode) came from the voltage ratio alone,
+which overstates them; this load, and the second stage that drives it, are the subject of the
+design note "Loop phase margin read from a voltage ratio".

@@ -42,44 +42,44 @@ smallest error over the three corners and four temperatures.
 
 ## Results
 
-clkgen's divider and phase gates now have ten times their channel length (design note "Clocked
+clkgen's divider and phase gates have ten times their channel length (design note "Clocked
 transients stopping in the simulator", section "A divider that takes plain clock edges"), and every
-bench drives CLK as one plain pulse. Every figure below is from the clean-clone CI run of
-2026-12-27 on commit fe67115, in which ptat and chopamp are their extraction (Magic, wiring
-capacitance) and the other cells are their xschem schematic with estimated wire loads, unless the
-row says otherwise. "Worst" is the worst over tt, ss_cold and ff_hot. In that run
-`signoff/ptat.toml` gave SIGNOFF PASS and `signoff/chopamp.toml` and `signoff/martemp.toml` SIGNOFF
-OPEN, with every failing row on the pending list; every run of every bench ended except the three
-fast-mode startup runs, which did not end within their 60-minute time-out and now run at the
-transient option set (startup row). The rows of the held analog core (slope, temp_error,
-supply_shift, loop_pm, buffer_pm, noise) printed the same figures as in the runs of 128ef52 and
-dbd0526. The planted swapped-input fault is caught by its own check, `make check-loop`, which runs
-loopstab at tt in fast mode and fails when the held loop is off its equilibrium (design review
-DR1).
+bench drives CLK as one plain pulse. chopamp's second stage carries 12 uA in fast mode, twice its
+earlier current, for the loop's phase margin, which loopstab takes from a voltage and a current
+injection at the loop's break (design note "Loop phase margin read from a voltage ratio"). Every
+figure below is from the clean-clone CI run of 2026-12-28 on commit d4f16dc, in which ptat and
+chopamp are their extraction (Magic, wiring capacitance) and the other cells are their xschem
+schematic with estimated wire loads, unless the row says otherwise. "Worst" is the worst over tt,
+ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS and `signoff/chopamp.toml`
+and `signoff/martemp.toml` SIGNOFF OPEN, with every failing row on the pending list. Every run of
+every bench ended except one chopofs run (tt, fast mode, sample 17), which stopped with "timestep
+too small"; chopofs now runs at reltol 5e-4, where all its 120 runs end (chop_offset row). The planted swapped-input fault is
+caught by its own check, `make check-loop`, which runs loopstab at tt in fast mode and fails when
+the held loop is off its equilibrium (design review DR1).
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
 | slope, worst | 4.975-5.025 mV/K | 5.0165 mV/K (ss_cold, low power); 5.0096 to 5.0165 mV/K | met |
-| temp_error, worst | within 5.0 C | 4.17 C (ff_hot, 105 C); 2.24 to 4.17 C, \|mean\| + 3 sigma at each corner and temperature, all 360 runs from the held-phase transient | met |
-| chop_offset | within 60 uV | 222.7 uV (ff_hot, fast), 164.3 uV (tt and ss_cold, fast), 75.4 to 128.6 uV in low power, \|mean\| + 3 sigma of 20 samples, at the transient option set, every run ends; at reltol 1e-4 and trtol 15 tt gave 176.2 uV (fast) and 84.7 uV (low power) | pending |
-| frozen_offset (reported) | DR4: 4 mV | 2.239 mV at ff_hot, fast, \|mean\| + 3 sigma; 2.03 to 2.24 mV | reported |
-| ripple | 2.5 mV | 0.1725 mV worst (ff_hot, low power, \|mean\| + 3 sigma); all 60 runs end, each from two held phases checked to 20 uV | met |
-| loop_residual (the project's own) | within 60 uV | -71.11 uV (ff_hot, fast), -40.48 uV (tt, fast), -1.95 uV (ss_cold, fast); 0.73, 8.52 and -6.23 uV in low power | pending |
-| wake_fast | 40 us | 49.83 us (ss_cold), 40.76 us (tt), 24.75 us (ff_hot) | pending |
-| wake_lp | 400 us | 285.96 us (ss_cold), 198.36 us (tt), 160.12 us (ff_hot) | met |
-| idd_fast / idd_lp | 130 uA / 30 uA | 83.40 uA / 24.36 uA (tt), 100.97 uA / 29.32 uA at ff_hot (printed, not judged: the limit is at tt); chopper period 1000 and 8000 ns counted from P1 | met |
+| temp_error, worst | within 5.0 C | 4.14 C (ff_hot, 105 C); 2.20 to 4.14 C, \|mean\| + 3 sigma at each corner and temperature, all 360 runs from the held-phase transient | met |
+| chop_offset | within 60 uV | 260.2 uV (ff_hot, fast), 169.8 uV (tt, fast), 124.0 uV (ss_cold, fast), 54.2 to 113.6 uV in low power, \|mean\| + 3 sigma of 20 samples, at reltol 5e-4, every run ends (`signoff sim` of chopofs at the three corners, 2026-12-28); in the CI run at reltol 1e-3, 246.0 uV at ff_hot in fast mode, with one run at tt stopped | pending |
+| frozen_offset (reported) | DR4: 4 mV | 1.916 mV at ff_hot, fast, \|mean\| + 3 sigma; 1.77 to 1.92 mV (`signoff sim` of chopofs, as chop_offset) | reported |
+| ripple | 2.5 mV | 0.239 mV worst (ff_hot, low power, \|mean\| + 3 sigma); all 60 runs end, each from two held phases checked to 20 uV | met |
+| loop_residual (the project's own) | within 60 uV | -78.03 uV (ff_hot, fast), -32.39 uV (tt, fast), 2.49 uV (ss_cold, fast); -1.41, 4.86 and -11.27 uV in low power (tt, ss_cold, ff_hot) | pending |
+| wake_fast | 40 us | 49.02 us (ss_cold), 48.05 us (tt), 48.09 us (ff_hot) | pending |
+| wake_lp | 400 us | 244.56 us (ss_cold), 193.60 us (tt), 117.28 us (ff_hot) | met |
+| idd_fast / idd_lp | 130 uA / 30 uA | 89.35 uA / 25.10 uA (tt), 108.51 uA / 30.26 uA at ff_hot (printed, not judged: the limit is at tt); chopper period 1000 and 8000 ns counted from P1 | met |
 | supply_shift, worst | within 0.25 C | 0.0128 C (ff_hot, fast) | met |
-| loop_pm, worst | 45 deg | 63.7 deg (ff_hot, fast) | met |
+| loop_pm, worst | 45 deg | 57.9 deg (ff_hot, low power); 57.9 to 74.2 deg, loop gain from a voltage and a current injection | met |
 | buffer_pm, worst | 45 deg | 67.4 deg (ff_hot, low power) | met |
-| hbt_junction, worst | 1.5 V | 0.734 V (ss_cold); 0.495 to 0.734 V | met |
-| function_tt | within 5.0 C | -1.129 C (fast) and -0.917 C (low power) | met |
-| function_corners | within 5.0 C | -1.129 to 1.112 C, every corner and speed | met |
-| startup | 0.95-1.05 | 0.666 and 0.540 (ss_cold, low power, 1 and 20 us ramps) and 0.944 (tt, low power, 20 us ramp) outside, 0.987 to 1.0015 for the other low-power ramps, every low-power run ends; it still reads 150 us after the ramp in low power. Fast mode at the transient option set: 0.9540 to 1.0042, every run ends (`signoff sim` of startup, 2026-12-27); at reltol 1e-4 and trtol 7 in this CI run the fast-mode runs did not end within 60 minutes | pending |
-| noise (stretch, estimate) | 0.02 C rms | 0.0191 to 0.0255 C rms (low power) | reported |
+| hbt_junction, worst | 1.5 V | 0.738 V (ss_cold); 0.516 to 0.738 V | met |
+| function_tt | within 5.0 C | -1.086 C (fast) and -0.925 C (low power) | met |
+| function_corners | within 5.0 C | -1.086 to 1.097 C, every corner and speed | met |
+| startup | 0.95-1.05 | 0.700 (ss_cold, low power, 20 us ramp) and 0.934 (tt, low power, 20 us ramp) outside, 0.983 to 1.0029 for the other low-power ramps; it still reads 150 us after the ramp in low power. Fast mode at the transient option set: 1.0058 to 1.0414. Every run ends | pending |
+| noise (stretch, estimate) | 0.02 C rms | 0.0198 to 0.0253 C rms (low power) | reported |
 | chop_window (the project's own), worst | within 2 ns | 0.58 to 0.88 ns over 36 CLK cases, every run ends | met |
 | chop_period (the project's own), worst | within 1 ns | -0.010 to 0.016 ns | met |
 | hbt_junction on the drawn ptat (`signoff/ptat.toml`), worst | 1.5 V | 0.758 V (ss_cold); 0.543 to 0.758 V | met |
-| chop_offset on the drawn chopamp alone (`signoff/chopamp.toml`) | within 60 uV | 313.8 uV (ff_hot, fast), 88.7 to 116.3 uV in low power; every run ends | pending |
+| chop_offset on the drawn chopamp alone (`signoff/chopamp.toml`) | within 60 uV | 272.5 uV (ff_hot, fast), 210.8 uV (tt, fast), 172.1 uV (ss_cold, fast), 66.6 to 101.4 uV in low power; every run ends | pending |
 
 The sensor bench wakes the whole sensor by EN with CLK running, at 1 ns edges and 60 % duty in
 fast mode and 10 ns edges and 40 % duty in low power, and reads every figure of a corner and speed
@@ -115,38 +115,41 @@ bench did not change).
 
 The chosen set sums to about 540 core-minutes against 240, so `ci-budget` stays in
 `signoff/pending`. Core-minutes per bench in the clean-clone CI runs, summed over the run folders
-from the creation of each run's log to its last written file. The run of 2026-12-27 on commit
-fe67115 (clkgen of long devices, plain CLK edges, chopofs at the transient option set) ran on a
-machine whose host took 30 to 50 % of its time for the first 70 minutes (steal, as `top` showed
-it), so its terr, chopofs and ripple runs took about 1.7 to 2 times as long as in the run of
-dbd0526 on the same benches; its three fast-mode startup runs did not end within their 60-minute
-time-out at reltol 1e-4 and trtol 7, which is why fast-mode startup now runs at the transient option
-set (about 10 minutes a run in `signoff sim` of startup at the three corners, 2026-12-27). The run of
-dbd0526 shared the machine with two other simulation jobs. The column for 128ef52 is timed from
-each deck's file, which counts a queued run's wait as well.
+from the creation of each run's log to its last written file. The run of 2026-12-28 on commit
+d4f16dc (second stage doubled, loopstab by both injections) shared the machine with one job of four
+loopstab runs for 2.5 minutes, while only its startup runs were left; its chopofs column holds one
+run that stopped (chop_offset row). The run of 2026-12-27 on commit fe67115 (clkgen of long
+devices, plain CLK edges, chopofs at the transient option set) ran on a machine whose host took 30
+to 50 % of its time for the first 70 minutes (steal, as `top` showed it), so its terr, chopofs and
+ripple runs took about 1.7 to 2 times as long as in the run of dbd0526 on the same benches; its
+three fast-mode startup runs did not end within their 60-minute time-out at reltol 1e-4 and trtol
+7, which is why fast-mode startup now runs at the transient option set. The run of dbd0526 shared
+the machine with two other simulation jobs. The column for 128ef52 is timed from each deck's file,
+which counts a queued run's wait as well.
 
-| configuration | bench | runs | core-minutes (fe67115) | core-minutes (dbd0526) | core-minutes (128ef52) |
-|---|---|---|---|---|---|
-| martemp | startup | 6 | 227.1 (3 runs cut at 60 minutes) | 177.8 | 164.6 |
-| martemp | terr | 360 | 186.7 | 87.7 | 85.5 |
-| martemp | ripple | 60 | 174.5 | 104.8 | 94.6 |
-| martemp | chopofs | 120 | 93.2 | 156.0 | 127.8 |
-| martemp | sensor | 6 | 57.5 | 50.8 | 44.5 |
-| martemp | clkgen | 36 | 45.4 | 31.8 | 21.9 |
-| chopamp | chopofs | 120 | 30.2 | 18.3 | 17.8 |
-| martemp | hbtv | 3 | 24.7 | 23.7 | 21.9 |
-| martemp | loopstab | 6 | 7.9 | 7.6 | 8.5 |
-| martemp | bufstab | 6 | 7.6 | 6.5 | 7.6 |
-| martemp | slope | 6 | 5.5 | 3.7 | 3.9 |
-| martemp | noise | 3 | 4.4 | 4.9 | 4.7 |
-| ptat | junction | 3 | 3.5 | 2.8 | 3.6 |
-| martemp | psr | 6 | 3.1 | 3.2 | 2.4 |
-| martemp | planted fault | 1 | 2.9 (173 s, `make check-loop`) | 1.6 | 4.4 (six loopstab runs) |
-| all | | 742 | 874.2 | 681.2 | 613.5 |
+| configuration | bench | runs | core-minutes (d4f16dc) | core-minutes (fe67115) | core-minutes (dbd0526) | core-minutes (128ef52) |
+|---|---|---|---|---|---|---|
+| martemp | ripple | 60 | 153.4 | 174.5 | 104.8 | 94.6 |
+| martemp | startup | 6 | 123.8 | 227.1 (3 runs cut at 60 minutes) | 177.8 | 164.6 |
+| martemp | terr | 360 | 70.9 | 186.7 | 87.7 | 85.5 |
+| martemp | sensor | 6 | 63.2 | 57.5 | 50.8 | 44.5 |
+| martemp | chopofs | 120 | 60.9 (1 run stopped) | 93.2 | 156.0 | 127.8 |
+| martemp | clkgen | 36 | 38.3 | 45.4 | 31.8 | 21.9 |
+| martemp | hbtv | 3 | 26.2 | 24.7 | 23.7 | 21.9 |
+| chopamp | chopofs | 120 | 19.9 | 30.2 | 18.3 | 17.8 |
+| martemp | loopstab | 6 | 11.3 | 7.9 | 7.6 | 8.5 |
+| martemp | bufstab | 6 | 7.0 | 7.6 | 6.5 | 7.6 |
+| martemp | noise | 3 | 6.5 | 4.4 | 4.9 | 4.7 |
+| martemp | slope | 6 | 3.1 | 5.5 | 3.7 | 3.9 |
+| martemp | psr | 6 | 2.8 | 3.1 | 3.2 | 2.4 |
+| ptat | junction | 3 | 2.1 | 3.5 | 2.8 | 3.6 |
+| martemp | planted fault | 1 | 1.3 (78 s, `make check-loop`) | 2.9 (173 s) | 1.6 | 4.4 (six loopstab runs) |
+| all | | 742 | 590.6 | 874.2 | 681.2 | 613.5 |
 
-The run of fe67115 took 8,396 s of wall time, 8,006 s of it for martemp, whose spec check ended on
-the six startup runs, which started 74 minutes into it. The run of dbd0526 took 5,898 s and the run
-of 128ef52 5,519 s. On a 2-core machine none would finish in CI's 120 minutes.
+The run of d4f16dc took 5,224 s of wall time, 4,977 s of it for martemp. The run of fe67115 took
+8,396 s, 8,006 s of it for martemp, whose spec check ended on the six startup runs, which started
+74 minutes into it. The run of dbd0526 took 5,898 s and the run of 128ef52 5,519 s. On a 2-core
+machine none would finish in CI's 120 minutes.
 
 ## Drawn core
 
@@ -212,9 +215,9 @@ in the state that its first rising CLK edge after EN leaves.
     .options method=gear reltol=1e-3 trtol=40 itl4=100 klu rshunt=1e12 cshunt=1e-15
 
 These are the transient options of the sensor bench, `benches/sensor.sp`, which wakes the sensor
-from power-down by EN with CLK running at every corner, of the ripple, hbtv and chopofs benches and
-of startup in fast mode (`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt). Include the kit's
-corner libraries, `spice/cells.spice` (the leaf netlists that `make netlists` writes) and
+from power-down by EN with CLK running at every corner, of the ripple and hbtv benches and of
+startup in fast mode (`benches/tran_options.spice` holds them, and signoff adds rshunt and cshunt).
+Include the kit's corner libraries, `spice/cells.spice` (the leaf netlists that `make netlists` writes) and
 `spice/martemp.spice`, and drive CLK as a plain pulse through the imager's source resistance, with
 no wiring capacitance needed on the pin:
 
@@ -224,14 +227,12 @@ no wiring capacitance needed on the pin:
 
 The sensor bench drives CLK this way (1 ns edges at 60 % in fast mode, 10 ns at 40 % in low power)
 and EN and SPEED through 1 kohm with 50 fF of wiring, each of their edges drawn in four straight
-pieces. Two benches run tighter than this line: clkgen (edge times to a tenth of a nanosecond) at
-reltol 1e-4 and trtol 7, for the precision of its figures, and startup in low power at reltol 1e-4
-and trtol 7, because at this line a start-up from zero supplies in low power stopped at a CLK edge
-at tt; startup in fast mode runs at this line. chopofs
-runs at this line; its offsets lay within 14.2 uV of reltol 1e-4 and trtol 15 on the samples
-compared (design note "Clocked transients
-stopping in the simulator", section "One set of options"). A user's start-up deck takes startup's
-line. Save only the nodes that the deck measures: a fast-mode run of 80 us takes about 8 minutes on
+pieces. Three benches run tighter than this line: clkgen (edge times to a tenth of a nanosecond) at
+reltol 1e-4 and trtol 7, for the precision of its figures, startup in low power at reltol 1e-4 and
+trtol 7, because at this line a start-up from zero supplies in low power stopped at a CLK edge at
+tt, and chopofs at reltol 5e-4, because at this line one of its 120 runs stopped; startup in fast
+mode runs at this line (design note "Clocked transients stopping in the simulator", section "One
+set of options"). A user's start-up deck takes startup's line. Save only the nodes that the deck measures: a fast-mode run of 80 us takes about 8 minutes on
 one core, most of it in the 729 npn13G2 units of the core.
 
 ## Use
@@ -243,6 +244,7 @@ one core, most of it in the 729 npn13G2 units of the core.
     make test            # tests of the measurement scripts
     make crossings       # the crossings beyond the locked corners (outside CI)
     make hot-op          # one npn13G2 unit: the direct operating point hot and at zero bias
+    make pictures        # the chopamp schematic and layout pictures in doc/img
 
 Sign off a configuration (CI runs all three):
 
@@ -271,7 +273,7 @@ line is `SIGNOFF PASS`, `SIGNOFF OPEN` (everything that failed is on the pending
 |---|---|
 | `xschem/` | leaf schematics; `ptat_sch.py`, `chopamp_sch.py` and `clkgen_sch.py` typed the schematics beside them |
 | `spice/` | `martemp.spice`, the hand-written top level with estimated wire loads, and `cells.spice` |
-| `layout/` | `ptat.tcl` and `chopamp.tcl` (Magic), `rules.py` (two kit rules measured on the GDS) and `coupling.py` (chopamp's clock coupling, `make coupling`) |
+| `layout/` | `ptat.tcl` and `chopamp.tcl` (Magic), `rules.py` (two kit rules measured on the GDS), `coupling.py` (chopamp's clock coupling, `make coupling`) and `picture.py` (the layout picture, `make pictures`) |
 | `benches/` | one ngspice testbench a row family, and the fixtures they share |
 | `meas/` | slope, ripple and settling measurements that the benches call |
 | `signoff/` | `martemp.toml`, `ptat.toml`, `chopamp.toml`, the copied limits and `pending` |
@@ -288,6 +290,6 @@ between unequal drain levels", "Logic pins of the chopofs bench", "Clocked trans
 the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Drawn loop amplifier",
 "Load mirror outside
 the output chopper", "Chopper input charge on VB", "Start-up relaxation without the Miller
-preset", "Operating points of the dc benches" and "Start-up kick firing again in low power at
-ss_cold". `doc/crossings-table.md` is the table of the crossing runs (`make crossings`), and the
+preset", "Operating points of the dc benches", "Start-up kick firing again in low power at
+ss_cold" and "Loop phase margin read from a voltage ratio". `doc/crossings-table.md` is the table of the crossing runs (`make crossings`), and the
 design note "Crossing runs" says which run made it.
