@@ -53,9 +53,9 @@ schematic with estimated wire loads, unless the row says otherwise. "Worst" is t
 ss_cold and ff_hot. In that run `signoff/ptat.toml` gave SIGNOFF PASS and `signoff/chopamp.toml`
 and `signoff/martemp.toml` SIGNOFF OPEN, with every failing row on the pending list. Every run of
 every bench ended except one chopofs run (tt, fast mode, sample 17), which stopped with "timestep
-too small"; chopofs now runs at reltol 5e-4, where all its 120 runs end (chop_offset row). The planted swapped-input fault is
-caught by its own check, `make check-loop`, which runs loopstab at tt in fast mode and fails when
-the held loop is off its equilibrium (design review DR1).
+too small"; chopofs now runs at reltol 5e-4, where all its 120 runs end (chop_offset row). The
+planted swapped-input fault is caught by its own check, `make check-loop`, which runs loopstab at
+tt in fast mode and fails when the held loop is off its equilibrium (design review DR1).
 
 | row | limit | figure (extracted ptat and chopamp) | state |
 |---|---|---|---|
