@@ -291,5 +291,6 @@ the simulator", "Design failures in clkgen and lvlshift", "Drawn ptat core", "Dr
 "Load mirror outside
 the output chopper", "Chopper input charge on VB", "Start-up relaxation without the Miller
 preset", "Operating points of the dc benches", "Start-up kick firing again in low power at
-ss_cold" and "Loop phase margin read from a voltage ratio". `doc/crossings-table.md` is the table of the crossing runs (`make crossings`), and the
+ss_cold", "Loop phase margin read from a voltage ratio" and "Fast wake-up after the second stage
+was doubled" (still open). `doc/crossings-table.md` is the table of the crossing runs (`make crossings`), and the
 design note "Crossing runs" says which run made it.
