@@ -35,4 +35,13 @@ Attempts
    start-up kick fired again at 14 us, as in the design note "Start-up relaxation without the Miller
    preset". Not kept.
 
-The row stays in ``signoff/pending`` with the figures of the CI run of d4f16dc.
+2. M5EN switched by the start-up circuit's RUN instead of ENH, so that M5 cannot pull PG before
+   the core runs (tt and ff_hot, copies of the extracted chopamp). The dip of PG shrank (least PG
+   1.58 V at tt and 1.98 V at ff_hot), but the loop then swung back up to VPTAT 2.78 V at 14 us at
+   tt and ran into the same tail: wake_fast 52.36 us at tt and 48.72 us at ff_hot. Not kept.
+3. Attempt 2 with NO joined to ND while KICK is high. ff_hot gave 47.52 us. At tt the core never
+   started (VOUT 1.9 mV at 80 us), a dead state. Not kept.
+
+Three attempts leave ff_hot above 40 us. The row stays in ``signoff/pending`` with the figures of
+the CI run of d4f16dc. The tail of about 7 us has to be understood before another preset is
+drawn.
